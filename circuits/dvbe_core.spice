@@ -1,13 +1,10 @@
 * dvbe_core: delta-VBE core with OTA1 and the R1/R2 array
-.subckt dvbe_core vdd vss pg_ptat vbe r2_top nb_tail
+.subckt dvbe_core vdd vss pg_ptat pg_core vbe r2_top nb_tail
 
 * PMOS pair
 * 16u/8u: about 0.13 uA/um, so VSG stays near 0.6 V at slow and cold
 XM1 vbe pg_core vdd vdd sg13_lv_pmos w=16u l=8u ng=2
 XM2 r1_top pg_core vdd vdd sg13_lv_pmos w=16u l=8u ng=2
-
-* Zero-volt loop-break test point for the stability bench, not part of the design.
-Vloop_probe pg_ptat pg_core dc 0 ac 0
 
 * npn pair, 1:8 in a 3x3 array with Q1 in the centre
 XQ1 vbe vbe vss vss npn13G2

@@ -1,12 +1,9 @@
 * vbe_converter: OTA2 forces VBE across R2
-.subckt vbe_converter vdd vss vbe r2_top pg_ctat nb_tail
+.subckt vbe_converter vdd vss vbe r2_top pg_ctat pg_drive nb_tail
 
 * R2 driver
 * 20u/8u: same current density as the core PMOS at I_C
 XMC r2_top pg_drive vdd vdd sg13_lv_pmos w=20u l=8u ng=2
-
-* Zero-volt loop-break test point for the stability bench, not part of the design.
-Vloop_probe pg_ctat pg_drive dc 0 ac 0
 
 * OTA2, output follows r2_top
 XMN1 ota_diode r2_top ota_tail vss sg13_lv_nmos w=1u l=8u

@@ -8,6 +8,7 @@ CONFIG := signoff/tsense.toml
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # Python packages that the measurements, the trim and the tests import
 setup: build/.setup

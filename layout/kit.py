@@ -1,0 +1,226 @@
+"""Placement and channel routing on IHP SG13G2 from the kit's KLayout PCells."""
+
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.label": (8, 25), "Metal2.label": (10, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+# routing grid
+WIRE = 0.3
+PITCH = 0.8
+VIA = 0.19
+PAD = 0.4
+
+
+class Device:
+    """A placed PCell instance with its terminal shapes in block coordinates."""
+
+    def __init__(self, block, cell, x, y, mirror=False):
+        self.block = block
+        self.cell = cell
+        trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        self.trans = trans
+        block.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def shapes(self, layer):
+        index = self.block.layer(layer)
+        boxes = []
+        it = self.cell.begin_shapes_rec(index)
+        while not it.at_end():
+            shape = it.shape()
+            if not shape.is_text():
+                box = shape.dbox.transformed(it.dtrans())
+                boxes.append(box.transformed(self.trans))
+            it.next()
+        unique = {(b.left, b.bottom, b.right, b.top): b for b in boxes}
+        return sorted(unique.values(), key=lambda b: (b.left, b.bottom))
+
+    @property
+    def box(self):
+        return self.cell.dbbox().transformed(self.trans)
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one per net, reached by Metal2 stubs."""
+
+    def __init__(self, block, bottom, nets):
+        self.block = block
+        self.stubs = []
+        self.bottom = bottom
+        self.y = {net: bottom + PITCH / 2 + i * PITCH for i, net in enumerate(nets)}
+        self.top = bottom + PITCH * len(nets)
+        for net in nets:
+            block.tracks.setdefault(net, []).append([self.y[net], None, None])
+        self.spans = {net: block.tracks[net][-1] for net in nets}
+
+    def _extend(self, net, x):
+        span = self.spans[net]
+        span[1] = x if span[1] is None else min(span[1], x)
+        span[2] = x if span[2] is None else max(span[2], x)
+
+    def stub(self, net, x, y, start="Metal1"):
+        """Reach the net's track from a point on Metal1 (or Metal2) at (x, y)."""
+        block = self.block
+        track = self.y[net]
+        if start == "Metal1":
+            block.via(1, x, y)
+        block.rect("Metal2", x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
+        block.via(2, x, track)
+        self._extend(net, x)
+        self._check(net, x, min(y, track), max(y, track))
+
+    def _check(self, net, x, low, high):
+        # Stubs of two nets at nearly the same x would short on Metal2, so stop the build there.
+        for other, ox, olow, ohigh in self.stubs:
+            if other != net and abs(ox - x) < PAD + 0.22 and low < ohigh + PAD + 0.22 and olow < high + PAD + 0.22:
+                raise RuntimeError(f"{self.block.name}: stubs of {net} and {other} meet near x={x:.2f}")
+        self.stubs.append((net, x, low, high))
+
+    def strap(self, net, x, y):
+        """Reach the track with Metal1 itself, for devices whose Metal2 is taken (npn13G2)."""
+        block = self.block
+        track = self.y[net]
+        block.rect("Metal1", x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
+        block.via(1, x, track)
+        block.via(2, x, track)
+        self._extend(net, x)
+
+    def reach(self, net, x):
+        self._extend(net, x)
+
+
+class Block:
+    def __init__(self, name):
+        self.name = name
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.cells = {}
+        self.tracks = {}
+        self.trunk_x = {}
+        self.labels = []
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer(layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, level, x, y, pad=PAD):
+        self.square(METALS[level - 1], x, y, pad)
+        self.square(VIAS[level - 1], x, y, VIA)
+        self.square(METALS[level], x, y, pad)
+
+    def pcell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"no PCell {kind} in SG13_dev")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, kind, x, y, mirror=False, **params):
+        return Device(self, self.pcell(kind, **params), x, y, mirror)
+
+    def channel(self, bottom, nets):
+        return Channel(self, bottom, nets)
+
+    def track(self, net, y, x1, x2):
+        self.tracks.setdefault(net, []).append([y, x1, x2])
+
+    def port(self, net, x, y):
+        """Port label on a Metal2 pad over the net's track end at (x, y)."""
+        self.labels.append((net, x, y))
+
+    def finish(self, left):
+        """Join every net's tracks with a Metal4 trunk left of the block, then draw tracks and labels."""
+        slot = 0
+        for net, spans in self.tracks.items():
+            spans = [s for s in spans if s[1] is not None]
+            if len(spans) > 1 or net in self.trunk_x:
+                if net not in self.trunk_x:
+                    slot += 1
+                    self.trunk_x[net] = left - slot * (PITCH + 0.2)
+                x = self.trunk_x[net]
+                ys = [s[0] for s in spans]
+                self.rect("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+                for span in spans:
+                    span[1], span[2] = min(span[1], x), max(span[2], x)
+                    self.via(3, x, span[0])
+            for y, x1, x2 in spans:
+                self.rect("Metal3", x1 - WIRE / 2, y - WIRE / 2, x2 + WIRE / 2, y + WIRE / 2)
+        for net, x, y in self.labels:
+            self.via(2, x, y, pad=0.5)
+            self.top.shapes(self.layer("Metal2.label")).insert(pya.DText(net, pya.DTrans(x, y)))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
+
+def mos_terminals(device):
+    """Source/drain strip x centres, gate finger x ranges and the Activ box of a MOS PCell."""
+    strips = [(b.left + b.right) / 2 for b in device.shapes("Metal1")]
+    activ = max(device.shapes("Activ"), key=lambda b: b.area())
+    gates = [(b.left, b.right) for b in device.shapes("GatPoly")]
+    return sorted(set(round(x, 3) for x in strips)), gates, activ
+
+
+def gate_contact(block, device, below=False):
+    """Poly bridge, contacts and a Metal1 pad beyond the Activ; returns the pad centre."""
+    _, gates, activ = mos_terminals(device)
+    left, right = min(g[0] for g in gates), max(g[1] for g in gates)
+    if below:
+        edge = activ.bottom - 0.18
+        block.rect("GatPoly", left, edge - 0.36, right, edge)
+        y = edge - 0.18
+    else:
+        edge = activ.top + 0.18
+        block.rect("GatPoly", left, edge, right, edge + 0.36)
+        y = edge + 0.18
+    x = (gates[0][0] + gates[0][1]) / 2
+    for xc in (x - 0.3, x + 0.3):
+        block.square("Cont", xc, y, 0.16)
+    block.rect("Metal1", x - 0.45, y - 0.15, x + 0.45, y + 0.15)
+    return x, y
+
+
+class Mos:
+    """One MOS PCell with its strips, gate pad and Activ in block coordinates."""
+
+    def __init__(self, block, kind, x, y, w, l, ng=1, gate_below=False):
+        # gate_below mirrors the device about x so that its gate pad faces down; Activ still starts at y
+        finger = w / ng
+        self.device = block.place(kind, x, y + (finger if gate_below else 0), gate_below,
+                                  w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        self.strips, self.gates, self.activ = mos_terminals(self.device)
+        if abs(self.activ.height() - finger) > 1e-3:
+            raise RuntimeError(f"{kind} finger drawn {self.activ.height()} um wide, asked for {finger} um")
+        self.gate = gate_contact(block, self.device, below=gate_below)
+
+    def top(self, index):
+        return self.strips[index], self.activ.top - PAD / 2
+
+    def bottom(self, index):
+        return self.strips[index], self.activ.bottom + PAD / 2

@@ -1,0 +1,16 @@
+# Drawn analog blocks: KLayout scripts from the kit's PCells, run from the project root
+
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := build/layout
+LAYOUT_CELLS := dvbe_core vbe_converter startup
+
+.PHONY: layout layout-plots
+
+# The PCell library writes fixed-name files under /tmp, so the cells are built one after another
+# in a single recipe, never as parallel targets.
+layout:
+	@mkdir -p $(LAYOUT_BUILD)
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done
+
+layout-plots: layout
+	$(PYTHON_EXE) scripts/layout_plots.py $(LAYOUT_CELLS)

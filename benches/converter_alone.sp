@@ -4,9 +4,9 @@ tsense VBE-to-current converter alone, loop closed at its own ports
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* tail bias: a copy of the core's tail device fed through a resistor
-Rbias vdd nb_tail 250k
-XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=4u l=4u
+* tail bias as the mirror bank sets it, about I_P/4 into its 1u/4u diode
+Ibias vdd nb_tail 0.65u
+XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=1u l=4u
 
 * VBE from one npn13G2 diode at about the core's current
 Rvbe vdd vbe 270k

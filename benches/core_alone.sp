@@ -4,9 +4,9 @@ tsense delta-VBE core alone, loop closed at its own ports
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* tail bias: a copy of the core's tail device fed through a resistor
-Rbias vdd nb_tail 250k
-XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=4u l=4u
+* tail bias as the mirror bank sets it, about I_P/4 into its 1u/4u diode
+Ibias vdd nb_tail 0.65u
+XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=1u l=4u
 
 * loop joined at pg, r2_top left to its own R2 units
 Xcore vdd 0 pg pg vbe r2_top nb_tail dvbe_core

@@ -4,9 +4,9 @@ tsense start-up alone, released by a running core's tail bias
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* tail bias of a running core: a copy of its tail device fed through a resistor
-Rbias vdd nb_tail 250k
-XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=4u l=4u
+* tail bias as the mirror bank sets it, about I_P/4 into its 1u/4u diode
+Ibias vdd nb_tail 0.65u
+XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=1u l=4u
 
 * gate lines held near their operating point through 1 Mohm
 Vline line 0 {vdd-0.62}

@@ -20,8 +20,7 @@ def render(gds, png, width=900):
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in HIDDEN:
             layer.visible = False
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 

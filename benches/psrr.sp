@@ -6,12 +6,12 @@ tsense bias supply rejection of i_ptat and i_flat
 Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply vdd 1
 
-Xbias vdd 0 i_ptat i_flat tsense_bias
+Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
 
 * ring inputs
 Vmeter_ptat i_ptat i_ptat_ring 0
 Vmeter_flat i_flat i_flat_ring 0
-Xrings vdd 0 i_ptat_ring i_flat_ring clk_ptat clk_flat tsense_rings
+Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
 
 .control
 save v(vdd) i(Vmeter_ptat) i(Vmeter_flat)

@@ -6,12 +6,12 @@ tsense bias loop stability, Middlebrook double injection
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-Xbias vdd 0 i_ptat i_flat tsense_bias
+Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
 
 * ring inputs
 Vmeter_ptat i_ptat i_ptat_ring 0
 Vmeter_flat i_flat i_flat_ring 0
-Xrings vdd 0 i_ptat_ring i_flat_ring clk_ptat clk_flat tsense_rings
+Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
 
 * current injection beside each loop probe, on the gate side
 Iinject_core 0 xbias.xcore.pg_core dc 0 ac 0

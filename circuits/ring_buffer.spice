@@ -1,15 +1,23 @@
-* ring_buffer: restores the ring edges to a full-swing clock
-.subckt ring_buffer vdd vss in out
+* ring_buffer: restores the ring's 0 to vring swing to a full-swing clock
+.subckt ring_buffer vdd vss in out pbias
 
-* input inverter
-* 0.2u channels limit the crowbar current while the slow ring edge crosses the threshold
-XMn1 mid in vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1
-XMp1 mid in vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1
+* level restorer
+* 0.5u/0.5u input: its threshold sits near the ring's own NMOS, and four dummies of it load the ring
+XMin mid in vss vss sg13_lv_nmos w=0.5u l=0.5u
+* 6.4u/8u: 0.4 I_P from the PTAT copy gate, at the copies' L so that it tracks them
+XMload mid pbias vdd vdd sg13_lv_pmos w=6.4u l=8u ng=2
+
+* skewed inverter
+* Strong NMOS and weak PMOS put its threshold low, because mid falls fast through XMin and rises
+* slowly on the load current; this evens the two edges' delays.
+XMi1n restored mid vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMi1p restored mid vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 
 * output inverter, drives the counter clock pin
-XMn2 out mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMp2 out mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMi2n out restored vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMi2p out restored vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 Cwire_mid mid vss 0.5f
+Cwire_restored restored vss 0.5f
 
 .ends ring_buffer

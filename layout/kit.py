@@ -92,15 +92,6 @@ class Channel:
                 raise RuntimeError(f"{self.block.name}: stubs of {net} and {other} meet near x={x:.2f}")
         self.stubs.append((net, x, low, high))
 
-    def strap(self, net, x, y):
-        """Reach the track with Metal1 itself, for devices whose Metal2 is taken (npn13G2)."""
-        block = self.block
-        track = self.y[net]
-        block.rect("Metal1", x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
-        block.via(1, x, track)
-        block.via(2, x, track)
-        self._extend(net, x)
-
     def reach(self, net, x):
         self._extend(net, x)
 

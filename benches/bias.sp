@@ -20,9 +20,8 @@ op
 let i_ptat_ua = i(Vmeter_ptat)*1e6
 let i_flat_ua = i(Vmeter_flat)*1e6
 let ip_ua = -@q.xbias.xloops.xcore.xq1.qnpn13g2[ie]*1e6
-let ic_ua = @n.xbias.xloops.xconverter.xmc.nsg13_lv_pmos[ids]*1e6
 let vbe_v = v(xbias.xloops.vbe)
 let supply_ua = i(Vmeter_bias)*1e6
-print i_ptat_ua i_flat_ua ic_ua ip_ua vbe_v supply_ua
+print i_ptat_ua i_flat_ua ip_ua vbe_v supply_ua
 .endc
 .end

@@ -59,8 +59,4 @@ XMT ota_tail nb_tail vss vss sg13_lv_nmos w=4u l=4u
 * dominant pole
 XCc vdd pg_ptat cap_cmim w=18u l=18u
 
-* wire loads
-* pg_core runs along the PMOS pair
-Cwire_pg_core pg_core vdd 5f
-Cwire_vbe vbe vss 5f
 .ends dvbe_core

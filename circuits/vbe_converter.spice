@@ -17,8 +17,4 @@ XMT ota_tail nb_tail vss vss sg13_lv_nmos w=1u l=4u
 * 1 pF: the converter gain beyond OTA2 is 13 to 27, so it needs more than the core
 XCc vdd pg_ctat cap_cmim w=25u l=25u
 
-* wire loads
-* r2_top reaches the R2 units in the core array
-Cwire_r2_top r2_top vss 10f
-Cwire_vbe vbe vss 5f
 .ends vbe_converter

@@ -1,45 +1,69 @@
-ring: one starved_ring with its ring_buffer
-.param ibias_ua=1.9
+ring: one starved_ring on its fed rail with its ring_buffer
 
 * supply through its wiring
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* bias current with the output resistance of a mirror copy
-* Its own 1.2 V rail is kept fixed so that the bias does not move with vdd and the supply
-* figures belong to the ring alone.
-Vbias_supply vdd_i 0 1.2
-Ibias vdd_i ibias {ibias_ua*1u}
-Rbias vdd_i ibias 20Meg
+* Fed rail as in bias_mirror: a copy's current, its output resistance and the rail's 3 pF. The
+* copy's own supply is held at 1.2 V so that the figures belong to the ring and buffer alone.
+Vfeed_supply vdd_feed 0 1.2
+Ifeed vdd_feed vring 1.5u
+Rfeed vdd_feed vring 20Meg
+XCrail vring 0 cap_cmim w=45u l=45u
 
-Xring vdd 0 ibias ring starved_ring
-Xbuffer vdd 0 ring clk ring_buffer
+Xring vring 0 ring starved_ring
+Vmeter_buffer vdd vdd_buffer 0
+Xbuffer vdd_buffer 0 ring clk pbias ring_buffer
+
+* buffer bias line from a PMOS diode of the copies' size at the ring current, on the rings' supply
+XMbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=8u ng=2
+Ibias pbias 0 1.5u
 
 * counter clock pin and its wire
-Cclock clk 0 5f
+Cpin clk 0 5f
 
-* start the ring away from its balanced point
-.ic v(xring.n1)=0
+.ic v(ring)=0
 
 .control
-save v(clk) v(supply) vsupply#branch
-tran 20p 1200n 0 20p
+save v(clk) v(vring) i(vmeter_buffer)
+let results = 0
 
-* 200 ns settling, then 20 periods at the buffer output
-meas tran supply_v avg v(supply) from=100n to=200n
-let half = supply_v/2
-meas tran t_start when v(clk)=$&half rise=1 td=200n
-meas tran t_stop when v(clk)=$&half rise=21 td=200n
-meas tran t_fall when v(clk)=$&half fall=1 td=$&t_start
-meas tran i_supply avg vsupply#branch from=$&t_start to=$&t_stop
+* f at 1.5 uA and 2.5 uA, at both ends of the supply
+let f = vector(4)*0
+let duty = vector(4)*0
+let buffer = vector(4)*0
+let index = 0
+foreach level 1.08 1.32
+ foreach current 1.5e-6 2.5e-6
+  let half = $level/2
+  alter vsupply dc = $level
+  alter ifeed dc = $current
+  alter ibias dc = $current
+  tran 20p 1.5u 0 50p
+  meas tran t_start when v(clk)=$&half rise=1 td=0.7u
+  meas tran t_stop when v(clk)=$&half rise=31 td=0.7u
+  meas tran t_fall when v(clk)=$&half fall=1 td=$&t_start
+  meas tran vring_avg avg v(vring) from=$&t_start to=$&t_stop
+  meas tran buffer_avg avg i(vmeter_buffer) from=$&t_start to=$&t_stop
+  let f[index] = 30/(t_stop - t_start)/1e6
+  let duty[index] = (t_fall - t_start)*30/(t_stop - t_start)
+  let buffer[index] = buffer_avg*1e6
+  echo "# vdd $level V, feed $current A: vring $&vring_avg V"
+  let index = index + 1
+ end
+end
+print f duty buffer
 
-let period = (t_stop - t_start)/20
-let f_mhz = 1e-6/period
-let supply_ua = -1e6*i_supply
-let duty = (t_fall - t_start)/period
-echo "f_mhz = $&f_mhz"
-echo "supply_ua = $&supply_ua"
-echo "duty = $&duty"
+* ratio f(2.5 uA)/f(1.5 uA) at each supply end, and the exponent k of f against I
+let ratio_low = f[1]/f[0]
+let ratio_high = f[3]/f[2]
+let ratio_move_pct = 100*(ratio_high/ratio_low - 1)
+let k = ln(ratio_low)/ln(2.5/1.5)
+let duty_min = vecmin(duty)
+let duty_max = vecmax(duty)
+let buffer_max_ua = vecmax(buffer)
+let f_low_mhz = f[0]
+print ratio_low ratio_high ratio_move_pct k duty_min duty_max buffer_max_ua f_low_mhz
 .endc
 
 .end

@@ -5,13 +5,13 @@
 * 0.5u/0.5u input: its threshold sits near the ring's own NMOS, and four dummies of it load the ring
 XMin mid in vss vss sg13_lv_nmos w=0.5u l=0.5u
 * 6.4u/8u: 0.4 I_P from the PTAT copy gate, at the copies' L so that it tracks them
-XMload mid pbias vdd vdd sg13_lv_pmos w=6.4u l=8u ng=2
+XMload mid pbias vdd vdd sg13_lv_pmos w=1.5u l=2u
 
 * skewed inverter
 * Strong NMOS and weak PMOS put its threshold low, because mid falls fast through XMin and rises
 * slowly on the load current; this evens the two edges' delays.
-XMi1n restored mid vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMi1p restored mid vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMi1n restored mid vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMi1p restored mid vdd vdd sg13_lv_pmos w=0.15u l=0.4u
 
 * output inverter, drives the counter clock pin
 XMi2n out restored vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -22,14 +22,15 @@ XRNB nb_diode nb_tail vss rhigh w=0.5u l=30u
 XCNB nb_tail vss cap_cmim w=20u l=20u
 
 * pi filters into the ring rails
-* 2 pF at the drain takes the supply current that the copy's overlap and junction pass at 10 MHz.
-* About 100k of rhigh lifts the drain near VBE, so the copy's VSD follows the core's, and the
-* rail's 3 pF closes the filter; the rail is the ring's vring.
+* 2 pF at the drain takes the supply current that the copy's overlap and junction pass at 10 MHz,
+* and the rail's 3 pF closes the filter; the rail is the ring's vring.
+* 10u of rhigh (about 30k) lifts the drains 0.05 V to 0.1 V above the running rails. A larger drop
+* put the PTAT copy's VSD far below the core's at 100 C and cost 8 dB of DC rejection there.
 XCD_ptat ptat_drain vss cap_cmim w=36u l=36u
-XRD_ptat ptat_drain i_ptat vss rhigh w=0.5u l=31u
+XRD_ptat ptat_drain i_ptat vss rhigh w=0.5u l=10u
 XCO_ptat i_ptat vss cap_cmim w=45u l=45u
 XCD_flat flat_drain vss cap_cmim w=36u l=36u
-XRD_flat flat_drain i_flat vss rhigh w=0.5u l=31u
+XRD_flat flat_drain i_flat vss rhigh w=0.5u l=10u
 XCO_flat i_flat vss cap_cmim w=45u l=45u
 
 * buffer bias lines

@@ -6,36 +6,39 @@ tsense bias loop stability, Middlebrook double injection
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
+* bias generator with both loops opened at their port pairs, each joined again by a probe
+Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat pg_ptat pg_core pg_ctat pg_drive tsense_bias_open
+Vprobe_core pg_ptat pg_core dc 0 ac 0
+Vprobe_converter pg_ctat pg_drive dc 0 ac 0
 
 * ring inputs
 Vmeter_ptat i_ptat i_ptat_ring 0
 Vmeter_flat i_flat i_flat_ring 0
 Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
 
-* current injection beside each loop probe, on the gate side
-Iinject_core 0 xbias.xcore.pg_core dc 0 ac 0
-Iinject_converter 0 xbias.xconverter.pg_drive dc 0 ac 0
+* current injection beside each probe, on the gate side
+Iinject_core 0 pg_core dc 0 ac 0
+Iinject_converter 0 pg_drive dc 0 ac 0
 
 .control
-save v(xbias.pg_ptat) v(xbias.xcore.pg_core) i(v.xbias.xcore.vloop_probe) v(xbias.pg_ctat) v(xbias.xconverter.pg_drive) i(v.xbias.xconverter.vloop_probe)
+save v(pg_ptat) v(pg_core) i(vprobe_core) v(pg_ctat) v(pg_drive) i(vprobe_converter)
 
 * voltage injection in both probes, then current injection
-alter @v.xbias.xcore.vloop_probe[acmag] = 1
-alter @v.xbias.xconverter.vloop_probe[acmag] = 1
+alter @vprobe_core[acmag] = 1
+alter @vprobe_converter[acmag] = 1
 ac dec 20 1 1g
-alter @v.xbias.xcore.vloop_probe[acmag] = 0
-alter @v.xbias.xconverter.vloop_probe[acmag] = 0
+alter @vprobe_core[acmag] = 0
+alter @vprobe_converter[acmag] = 0
 alter @iinject_core[acmag] = 1
 alter @iinject_converter[acmag] = 1
 ac dec 20 1 1g
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback
-let tv_core = -ac1.v(xbias.pg_ptat)/ac1.v(xbias.xcore.pg_core)
-let ti_core = -ac2.i(v.xbias.xcore.vloop_probe)/(ac2.i(v.xbias.xcore.vloop_probe) + 1)
+let tv_core = -ac1.v(pg_ptat)/ac1.v(pg_core)
+let ti_core = -ac2.i(vprobe_core)/(ac2.i(vprobe_core) + 1)
 let t_core = (tv_core*ti_core - 1)/(tv_core + ti_core + 2)
-let tv_conv = -ac1.v(xbias.pg_ctat)/ac1.v(xbias.xconverter.pg_drive)
-let ti_conv = -ac2.i(v.xbias.xconverter.vloop_probe)/(ac2.i(v.xbias.xconverter.vloop_probe) + 1)
+let tv_conv = -ac1.v(pg_ctat)/ac1.v(pg_drive)
+let ti_conv = -ac2.i(vprobe_converter)/(ac2.i(vprobe_converter) + 1)
 let t_conv = (tv_conv*ti_conv - 1)/(tv_conv + ti_conv + 2)
 let gain_core = vdb(t_core)
 let phase_core = cph(t_core)*180/pi

@@ -91,21 +91,45 @@ def test_read_values_rejects_unparsed_lines(tmp_path):
         read_values(path)
 
 
-def test_fit_recovers_a_quadratic():
+def test_fit_recovers_a_cubic_in_ln_x():
     x = np.linspace(0.8, 1.4, 7)
-    temps = -300 + 250 * x + 20 * x**2
+    u = np.log(x)
+    temps = 40 + 450 * (u - 0.3 * u**2 + 0.8 * u**3)
     trim = reading.fit(temps, x)
-    assert (trim["a"], trim["b"], trim["c"]) == pytest.approx((-300, 250, 20), rel=1e-9, abs=1e-7)
+    assert (trim["a"], trim["b"], trim["g2"], trim["g3"]) == pytest.approx((40, 450, -0.3, 0.8), rel=1e-9, abs=1e-7)
+    assert reading.temperature(x, trim) == pytest.approx(temps)
     with pytest.raises(MeasurementError):
         reading.fit(temps, np.ones_like(x))
+    with pytest.raises(MeasurementError):
+        reading.fit(temps[::-1], x[::-1] * -1)
 
 
 def test_two_point_trim_passes_through_both_points():
-    design = {"a": -300.0, "b": 250.0, "c": 20.0}
-    trim = reading.two_point(design, 1.0, 1.3)
-    assert reading.temperature(1.0, trim) == pytest.approx(0.0)
-    assert reading.temperature(1.3, trim) == pytest.approx(80.0)
-    assert trim["c"] == design["c"]
+    design = {"a": 40.0, "b": 450.0, "g2": -0.3, "g3": 0.8}
+    trim = reading.two_point(design, 0.9, 1.1)
+    assert reading.temperature(0.9, trim) == pytest.approx(0.0)
+    assert reading.temperature(1.1, trim) == pytest.approx(80.0)
+    assert (trim["g2"], trim["g3"]) == (design["g2"], design["g3"])
+
+
+def test_two_point_trim_recovers_a_shifted_part():
+    design = {"a": 40.0, "b": 450.0, "g2": -0.3, "g3": 0.8}
+    part = {**design, "a": 35.0, "b": 470.0}
+    temps = np.array([0.0, 80.0])
+    ratios = [float(np.exp(np.interp(t, [reading.temperature(r, part) for r in np.linspace(0.7, 1.5, 801)],
+                                       np.log(np.linspace(0.7, 1.5, 801))))) for t in temps]
+    trim = reading.two_point(design, *ratios)
+    assert (trim["a"], trim["b"]) == pytest.approx((35.0, 470.0), rel=1e-4, abs=1e-3)
+
+
+def test_load_refuses_a_trim_without_its_shape(tmp_path):
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps({"a": 1.0, "b": 2.0, "c": 3.0}))
+    with pytest.raises(MeasurementError):
+        reading.load(path)
+    path.write_text("{not json")
+    with pytest.raises(MeasurementError):
+        reading.load(path)
 
 
 def write_bench(folder, bench, frequencies, supplies, extra=""):
@@ -121,7 +145,7 @@ def write_bench(folder, bench, frequencies, supplies, extra=""):
     (folder / f"{bench}.values").write_text("\n".join(lines) + "\n" + extra)
 
 
-TRIM = {"a": -273.15, "b": 300.0, "c": 0.0}
+TRIM = {"a": 25.0, "b": 400.0, "g2": 0.0, "g3": 0.0}
 
 
 def test_supply_shift_is_the_spread_in_either_order(tmp_path):
@@ -129,7 +153,7 @@ def test_supply_shift_is_the_spread_in_either_order(tmp_path):
         write_bench(tmp_path, "supply", order, [1.08, 1.32])
         values, found = measure.runs(tmp_path, "supply")
         figures = measure.supply(values, found, TRIM, 25.0)
-        assert figures["shift_c"] == pytest.approx(300 * 0.5 / 40, rel=1e-4)
+        assert figures["shift_c"] == pytest.approx(400 * np.log(1.01), rel=1e-4)
         assert figures["ptat_min_mhz"] == pytest.approx(50.0, rel=1e-5)
 
 
@@ -138,7 +162,7 @@ def test_ripple_shift_in_either_order(tmp_path):
         write_bench(tmp_path, "ripple", order, [1.2, 1.2])
         values, found = measure.runs(tmp_path, "ripple")
         shift = measure.ripple(values, found, TRIM, 25.0)["shift_c"]
-        assert shift == pytest.approx(300 * abs(50 / 40 - 50 / 40.4), rel=1e-4)
+        assert shift == pytest.approx(400 * np.log(40.4 / 40), rel=1e-4)
 
 
 def test_conversion_figures(tmp_path):
@@ -147,8 +171,8 @@ def test_conversion_figures(tmp_path):
     figures = measure.conversion(values, found, TRIM, 100.0)
     assert figures["x_ratio"] == pytest.approx(1.25, rel=1e-5)
     assert figures["count_error"] == pytest.approx(1.0, abs=0.01)
-    assert figures["reading_c"] == pytest.approx(-273.15 + 375.0, abs=0.01)
-    assert figures["error_c"] == pytest.approx(1.85, abs=0.01)
+    assert figures["reading_c"] == pytest.approx(25 + 400 * np.log(1.25), abs=0.01)
+    assert figures["error_c"] == pytest.approx(25 + 400 * np.log(1.25) - 100, abs=0.01)
 
 
 def test_conversion_that_timed_out_fails(tmp_path):
@@ -177,4 +201,4 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(measure, "TRIM", trim)
     write_bench(tmp_path, "supply", [(50e6, 40e6), (50.5e6, 40e6)], [1.08, 1.32])
     assert measure.main(["supply"]) == 0
-    assert f"shift_c = {300 * 0.5 / 40:.4g}" in capsys.readouterr().out
+    assert f"shift_c = {400 * np.log(1.01):.4g}" in capsys.readouterr().out

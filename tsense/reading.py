@@ -1,4 +1,4 @@
-"""The reading T = a + b*X + c*X**2 and its trim."""
+"""The reading T = a + b*g(X), with the design shape g(X) = u + g2*u**2 + g3*u**3 and u = ln X."""
 
 import json
 
@@ -6,29 +6,35 @@ import numpy as np
 
 from .waveform import MeasurementError
 
+KEYS = ("a", "b", "g2", "g3")
+
+
+def shape(ratio, trim):
+    u = np.log(ratio)
+    return u + trim["g2"] * u**2 + trim["g3"] * u**3
+
 
 def temperature(ratio, trim):
-    return trim["a"] + trim["b"] * ratio + trim["c"] * ratio**2
+    return trim["a"] + trim["b"] * shape(ratio, trim)
 
 
 def fit(temperatures, ratios):
-    """Least-squares a, b and c of T against X."""
+    """Least-squares cubic of T in ln X, split into a, b and the shape's g2 and g3."""
     temperatures = np.asarray(temperatures, dtype=float)
     ratios = np.asarray(ratios, dtype=float)
-    if len(ratios) < 3 or len(ratios) != len(temperatures):
-        raise MeasurementError("a quadratic trim needs three or more (T, X) pairs")
-    if np.any(np.diff(ratios) <= 0):
-        raise MeasurementError("X must rise with temperature")
-    c, b, a = np.polyfit(ratios, temperatures, 2)
-    return {"a": float(a), "b": float(b), "c": float(c)}
+    if len(ratios) < 4 or len(ratios) != len(temperatures):
+        raise MeasurementError("a cubic trim needs four or more (T, X) pairs")
+    if np.any(ratios <= 0) or np.any(np.diff(ratios) <= 0):
+        raise MeasurementError("X must be positive and rise with temperature")
+    p3, p2, p1, p0 = np.polyfit(np.log(ratios), temperatures, 3)
+    return {"a": float(p0), "b": float(p1), "g2": float(p2 / p1), "g3": float(p3 / p1)}
 
 
 def two_point(trim, ratio_low, ratio_high, low=0.0, high=80.0):
-    """A part's own a and b from its readings at two temperatures, keeping the design's c."""
-    curvature = trim["c"]
-    b = (high - low - curvature * (ratio_high**2 - ratio_low**2)) / (ratio_high - ratio_low)
-    a = low - b * ratio_low - curvature * ratio_low**2
-    return {"a": a, "b": b, "c": curvature}
+    """A part's own a and b from its readings at two temperatures, keeping the design's shape."""
+    g_low, g_high = shape(ratio_low, trim), shape(ratio_high, trim)
+    b = (high - low) / (g_high - g_low)
+    return {**trim, "a": low - b * g_low, "b": b}
 
 
 def load(path):
@@ -37,7 +43,7 @@ def load(path):
             trim = json.load(handle)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read the trim {path}: {error}") from error
-    for key in "abc":
+    for key in KEYS:
         if not isinstance(trim.get(key), (int, float)):
             raise MeasurementError(f"the trim {path} has no number {key}")
     return trim

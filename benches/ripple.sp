@@ -1,20 +1,14 @@
 * tsense reading shift with 50 mV peak-to-peak 10 MHz square ripple on VDD
-.include $ROOT/circuits/tsense.spice
+.include $ROOT/benches/frame.inc
 
-Vsupply supply 0 {vdd}
-Vripple rippled supply pulse(-25m 25m 0 1n 1n 49n 100n)
-Rsupply rippled vdd 1
-Xdut vdd 0 clk_ptat clk_flat tsense
-
-* conversion logic clock pins and wires
-Cpin_ptat clk_ptat 0 5f
-Cpin_flat clk_flat 0 5f
-
-.ic v(xdut.xrings.ring_ptat)=0 v(xdut.xrings.ring_flat)=0
+Vsupply quiet 0 {vdd}
+Vripple supply quiet pulse(-25m 25m 0 1n 1n 49n 100n)
 
 .csparam vdd_level={vdd}
 
 .control
+* reltol 1e-3 with a 100 ps maximum step keeps X within 0.01% of a tight run (make tolerance)
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk_ptat) v(clk_flat)

@@ -1,21 +1,13 @@
 * tsense supply shift, whole analog circuit at 1.08 V, 1.20 V and 1.32 V
-.include $ROOT/circuits/tsense.spice
+.include $ROOT/benches/frame.inc
 
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Xdut vdd 0 clk_ptat clk_flat tsense
-
-* conversion logic clock pins and wires
-Cpin_ptat clk_ptat 0 5f
-Cpin_flat clk_flat 0 5f
-
-* Both rings start from the operating point, which is their unstable midpoint. One output held
-* low during the operating point starts them at once.
-.ic v(xdut.xrings.ring_ptat)=0 v(xdut.xrings.ring_flat)=0
 
 .csparam vdd_level={vdd}
 
 .control
+* reltol 1e-3 with a 100 ps maximum step keeps X within 0.01% of a tight run (make tolerance)
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk_ptat) v(clk_flat)

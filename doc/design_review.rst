@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any simulation. Each finding is kept
+The plan was reviewed twice by reading and hand calculation before any simulation, and a third time
+after the first cut was built, with two trial simulations beside it. Each finding is kept
 here with its fix and the test or run that covers it. A case that is not covered yet stands in
 ``signoff/pending`` under the key given in the last column.
 
@@ -129,3 +130,96 @@ Second review
      - The psrr bench runs with the extracted core, converter and start-up in place of their
        schematics, with the mirror bank and ring loads attached.
      - psrr bench on extracted netlists, not built yet (``psrr_extracted``)
+
+Third review: the first cut and the ring revision
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Per-stage starving left every node swinging rail to rail, so the delay kept a VDD term that
+       differs with the current: f(2.5 uA)/f(1.5 uA) moved 4.2% from 1.08 V to 1.32 V and the reading
+       moved up to 8.3 C.
+     - high
+     - Current-fed rings: five plain inverters on a rail that the copy feeds, and a level-restoring
+       buffer.
+     - ring block bench (ratio movement at both supply ends, every corner); supply bench
+       (supply_shift)
+   * - 2
+     - A 10 mV threshold shift in one minimum starving device moved f by 1.3%, and one mismatch sample
+       read 13.0 C of supply shift.
+     - high
+     - No starving devices. Inverter gates of 0.5 um2 each, and the long matched copies in the mirror
+       bank set the currents.
+     - supply_shift_mismatch (5 samples); the model's two-ring samples, not built yet
+       (``model_two_rings``)
+   * - 3
+     - Zero-volt probe sources inside dvbe_core and vbe_converter would fail LVS once drawn.
+     - high
+     - pg_core and pg_drive are ports of their own. tsense_bias joins each pair, and the stability
+       bench opens them through tsense_bias_open.
+     - stability bench on the extracted core and converter; their LVS in the block configurations
+   * - 4
+     - The start-up transient with the rings present aborted with a NaN in the rings' compiled MOS
+       models.
+     - high
+     - The per-stage starved stages are gone. The start-up bench runs with the current-fed rings
+       oscillating.
+     - startup bench at every corner and both temperature ends
+   * - 5
+     - The start-up reference ran from the operating point, where the rings sit at their balanced
+       midpoint and draw a current the running circuit never draws.
+     - high
+     - The reference run has the rings oscillating. The whole-circuit, psrr and block benches start
+       the rails near their running level for the same reason.
+     - startup bench
+   * - 6
+     - A copy's gate-drain overlap and drain junction pass about 0.5 uA per volt of supply at 10 MHz,
+       which leaves 20 dB to 22 dB at the ring behind a 1 pF rail.
+     - high
+     - A pi filter on each copy's drain (2 pF, 10u of rhigh, the rail's 3 pF), with the named currents
+       metered where they leave it.
+     - psrr bench (psrr_ptat_10mhz, psrr_flat_10mhz) at every corner, on the extracted core,
+       converter and start-up
+   * - 7
+     - k falls with temperature, so a trim quadratic in X leaves 0.2 C to 0.7 C of residual at typical
+       and more at a corner whose k differs.
+     - high
+     - T = a + b g(X) with g a cubic in ln X from the typical block benches, and only a and b trimmed.
+     - ``make trim`` prints the fit residual; reading_typical; error_trimmed on the model, not built
+       yet (``tsense:spec:error_trimmed``)
+   * - 8
+     - The copies' gate filters, not the loops, set the start-up settling at slow, -20 C.
+     - high
+     - See the start-up bench, which reports the 1% times of both currents and both filtered gate
+       lines.
+     - startup bench at slow, -20 C, 1.08 V
+   * - 9
+     - The trial PTAT ring ran at 29.9 MHz at slow, -20 C.
+     - medium
+     - Stage load cut to two 0.5 um2 gates, one dummy buffer input and 0.6 fF of wire.
+     - own row ptat_frequency_supply at every corner and both temperature ends; resolution rows on
+       the model, not built yet
+   * - 10
+     - With current-fed rings the bias currents are the main supply term, and i_ptat's DC rejection
+       was 29.6 dB.
+     - high
+     - Copy drains lifted by a smaller pi-filter drop so that both currents move alike. The core's own
+       movement with VDD limits the DC rejection of both currents to about 34 dB to 37 dB (note
+       "DC rejection of the bias currents with current-fed rings").
+     - psrr bench with the rings running (``tsense:spec:psrr_ptat_dc``, ``tsense:spec:psrr_flat_dc``);
+       supply_shift
+   * - 11
+     - CPU: a start-up run that reaches its end costs 7 to 9 core-minutes, and the plan reached about
+       230 core-minutes.
+     - medium
+     - Whole-circuit benches at reltol 1e-3 with a 100 ps step (``make tolerance``), a short start-up
+       reference run, rails started near their running level.
+     - core-minutes per bench in the datasheet, from the CI run

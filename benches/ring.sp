@@ -54,6 +54,16 @@ foreach level 1.08 1.32
 end
 print f duty buffer
 
+* buffer current at the operating point, 1.2 V and 1.9 uA
+alter vsupply dc = 1.2
+alter ifeed dc = 1.9u
+alter ibias dc = 1.9u
+tran 20p 1.5u 0 50p
+meas tran t_start when v(clk)=0.6 rise=1 td=0.7u
+meas tran t_stop when v(clk)=0.6 rise=31 td=0.7u
+meas tran buffer_avg avg i(vmeter_buffer) from=$&t_start to=$&t_stop
+let buffer_nominal_ua = buffer_avg*1e6
+
 * ratio f(2.5 uA)/f(1.5 uA) at each supply end, and the exponent k of f against I
 let ratio_low = f[1]/f[0]
 let ratio_high = f[3]/f[2]
@@ -63,7 +73,7 @@ let duty_min = vecmin(duty)
 let duty_max = vecmax(duty)
 let buffer_max_ua = vecmax(buffer)
 let f_low_mhz = f[0]
-print ratio_low ratio_high ratio_move_pct k duty_min duty_max buffer_max_ua f_low_mhz
+print ratio_low ratio_high ratio_move_pct k duty_min duty_max buffer_max_ua buffer_nominal_ua f_low_mhz
 .endc
 
 .end

@@ -1,9 +1,10 @@
 * bias_mirror: filtered PMOS copies, their pi filters into the ring rails, and the bias lines
 .subckt bias_mirror vdd vss pg_ptat pg_ctat i_ptat i_flat pbias_ptat pbias_flat nb_tail
 
-* gate filters, RC about 1 us typical
-* 250k/4p on the PTAT line: OTA1 gm times R must stay well above 1 or the core loop slows to tens of kHz
-XRF_ptat pg_ptat pgf_ptat vss rhigh w=0.5u l=77u
+* gate filters
+* 26u (about 85k) on the PTAT line: the line also carries the copies' gates and both buffer bias
+* lines, and at 77u it settled with about 3 us, which set the start-up time at slow, -20 C
+XRF_ptat pg_ptat pgf_ptat vss rhigh w=0.5u l=26u
 XCF_ptat vdd pgf_ptat cap_cmim w=52u l=52u
 XRF_ctat pg_ctat pgf_ctat vss rhigh w=0.5u l=34u
 XCF_ctat vdd pgf_ctat cap_cmim w=73u l=73u

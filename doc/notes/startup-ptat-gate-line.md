@@ -14,9 +14,9 @@ four more time constants on the PTAT line, and at 21 us i_ptat was still 2.3% an
 
 The start-up cannot shorten this with its present ports, because it reaches pg_ptat and pg_ctat but not
 the filtered lines, and the core does not conduct earlier at that corner. So the fix is in the mirror
-bank. We cut XRF_ptat to about a third (w=0.5u l=26u in place of l=77u) in a private copy of bias_mirror;
-the start-up itself is unchanged. The checkout's mirror bank does not carry the change yet, so the startup
-row still fails at slow, -20 C there.
+bank. We cut XRF_ptat to about a third (w=0.5u l=26u in place of l=77u), first in a private copy of
+bias_mirror and then in the design; the start-up itself is unchanged. The whole sign-off run with the
+change gave 16.06 us at slow, -20 C, the same as the private copy.
 
 Settling with the rings oscillating, in microseconds from the start of the ramp. Each entry gives the
 start-up figure (the later of the two currents), then i_ptat, i_flat, pgf_ptat and pgf_ctat. A gate line

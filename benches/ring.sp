@@ -22,7 +22,7 @@ Ibias pbias 0 1.5u
 * counter clock pin and its wire
 Cpin clk 0 5f
 
-.ic v(ring)=0
+.ic v(ring)=0 v(vring)=0.5
 
 .control
 save v(clk) v(vring) i(vmeter_buffer)
@@ -39,9 +39,9 @@ foreach level 1.08 1.32
   alter vsupply dc = $level
   alter ifeed dc = $current
   alter ibias dc = $current
-  tran 20p 1.5u 0 50p
-  meas tran t_start when v(clk)=$&half rise=1 td=0.7u
-  meas tran t_stop when v(clk)=$&half rise=31 td=0.7u
+  tran 20p 2.5u 0 50p
+  meas tran t_start when v(clk)=$&half rise=1 td=1.7u
+  meas tran t_stop when v(clk)=$&half rise=31 td=1.7u
   meas tran t_fall when v(clk)=$&half fall=1 td=$&t_start
   meas tran vring_avg avg v(vring) from=$&t_start to=$&t_stop
   meas tran buffer_avg avg i(vmeter_buffer) from=$&t_start to=$&t_stop
@@ -58,9 +58,9 @@ print f duty buffer
 alter vsupply dc = 1.2
 alter ifeed dc = 1.9u
 alter ibias dc = 1.9u
-tran 20p 1.5u 0 50p
-meas tran t_start when v(clk)=0.6 rise=1 td=0.7u
-meas tran t_stop when v(clk)=0.6 rise=31 td=0.7u
+tran 20p 2.5u 0 50p
+meas tran t_start when v(clk)=0.6 rise=1 td=1.7u
+meas tran t_stop when v(clk)=0.6 rise=31 td=1.7u
 meas tran buffer_avg avg i(vmeter_buffer) from=$&t_start to=$&t_stop
 let buffer_nominal_ua = buffer_avg*1e6
 

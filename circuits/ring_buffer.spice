@@ -2,9 +2,11 @@
 .subckt ring_buffer vdd vss in out pbias
 
 * level restorer
-* 0.5u/0.5u input: its threshold sits near the ring's own NMOS, and four dummies of it load the ring
-XMin mid in vss vss sg13_lv_nmos w=0.5u l=0.5u
-* 6.4u/8u: 0.4 I_P from the PTAT copy gate, at the copies' L so that it tracks them
+* 0.3u/0.5u input, with four dummies of it on the ring. Its gate-drain overlap kicks the ring's last
+* stage each time mid swings, and at 0.5u the ring's f(2.5 uA)/f(1.5 uA) moved 0.06% over the supply
+* range at the fast corner, twice as much as at 0.3u.
+XMin mid in vss vss sg13_lv_nmos w=0.3u l=0.5u
+* 1.5u/2u on its own filtered bias line: a small drain, so that mid rises fast on the load current
 XMload mid pbias vdd vdd sg13_lv_pmos w=1.5u l=2u
 
 * skewed inverter

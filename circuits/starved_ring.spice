@@ -27,10 +27,10 @@ XMn5 out n4 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * dummy buffer inputs on n1 to n4
 * Same gate as ring_buffer's input NMOS, drain and source on vss, so every stage sees the load of out.
-XMd1 vss n1 vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMd2 vss n2 vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMd3 vss n3 vss vss sg13_lv_nmos w=0.5u l=0.5u
-XMd4 vss n4 vss vss sg13_lv_nmos w=0.5u l=0.5u
+XMd1 vss n1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+XMd2 vss n2 vss vss sg13_lv_nmos w=0.3u l=0.5u
+XMd3 vss n3 vss vss sg13_lv_nmos w=0.3u l=0.5u
+XMd4 vss n4 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * stage wiring, about 6 um of Metal1 and Metal2 a stage in a compact ring
 Cwire_n1 n1 vss 0.6f

@@ -14,7 +14,8 @@ XMP2 pg_ctat ota_diode vdd vdd sg13_lv_pmos w=2.6u l=8u
 XMT ota_tail nb_tail vss vss sg13_lv_nmos w=1u l=4u
 
 * compensation
-* 1 pF: the converter gain beyond OTA2 is 13 to 27, so it needs more than the core
-XCc vdd pg_ctat cap_cmim w=25u l=25u
+* 1.8 pF: the converter gain beyond OTA2 is 13 to 27, so it needs more than the core. At 0.9 pF the
+* drawn converter kept only 58.9 deg with ff transistors and wcs resistors at -20 C.
+XCc vdd pg_ctat cap_cmim w=35u l=35u
 
 .ends vbe_converter

@@ -198,7 +198,8 @@ Third review: the first cut and the ring revision
    * - 8
      - The copies' gate filters, not the loops, set the start-up settling at slow, -20 C.
      - high
-     - See the start-up bench, which reports the 1% times of both currents and both filtered gate
+     - The PTAT gate filter resistor is cut from 77u to 26u of rhigh, which the π filters on the
+       drains allow. The start-up bench reports the 1% times of both currents and both filtered gate
        lines.
      - startup bench at slow, -20 C, 1.08 V
    * - 9
@@ -212,8 +213,8 @@ Third review: the first cut and the ring revision
        was 29.6 dB.
      - high
      - Copy drains lifted by a smaller pi-filter drop so that both currents move alike. The core's own
-       movement with VDD limits the DC rejection of both currents to about 34 dB to 37 dB (note
-       "DC rejection of the bias currents with current-fed rings").
+       movement with VDD limits the DC rejection to 31.5 dB (i_ptat) and 33.6 dB (i_flat) at the worst
+       corner points (note "DC rejection of the bias currents with current-fed rings").
      - psrr bench with the rings running (``tsense:spec:psrr_ptat_dc``, ``tsense:spec:psrr_flat_dc``);
        supply_shift
    * - 11

@@ -54,19 +54,20 @@ above.stub("vdd", 3.0, 22.1)
 block.rect("NWell", -0.5, PMOS_Y - 0.6, pmos_right + 0.5, 23.1)
 
 # OTA2 compensation capacitor, top plate on vdd
-CAP_X, CAP_Y = pmos_right + 3.0, -4.0
-block.place("cmim", CAP_X, CAP_Y, w="25u", l="25u")
+CAP_SIDE = 35.0
+CAP_X, CAP_Y = pmos_right + 3.0, 21.0 - CAP_SIDE
+block.place("cmim", CAP_X, CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
 block.via(3, CAP_X + 1.5, between.y["pg_ctat"])
 block.via(4, CAP_X + 1.5, between.y["pg_ctat"])
 between.reach("pg_ctat", CAP_X + 1.5)
-stack_x = CAP_X + 12.5
+stack_x = CAP_X + CAP_SIDE / 2
 block.place("via_stack", stack_x, above.y["vdd"], b_layer="Metal3", t_layer="TopMetal1",
             vn_columns=2, vn_rows=2, vt2_columns=1, vt2_rows=1)
-block.rect("TopMetal1", stack_x - 1.0, CAP_Y + 12.5, stack_x + 1.0, above.y["vdd"] + 1.0)
+block.rect("TopMetal1", stack_x - 1.0, CAP_Y + CAP_SIDE / 2, stack_x + 1.0, above.y["vdd"] + 1.0)
 above.reach("vdd", stack_x)
 
 # ports on the right edge
-RIGHT = CAP_X + 27.0
+RIGHT = CAP_X + CAP_SIDE + 2.0
 for channel, net in [(above, "vdd"), (below, "vss"), (between, "vbe"), (between, "r2_top"),
                      (between, "pg_ctat"), (between, "pg_drive"), (between, "nb_tail")]:
     channel.reach(net, RIGHT)

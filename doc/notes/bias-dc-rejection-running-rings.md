@@ -31,12 +31,17 @@ used only to compare the variants quickly.
 | pi filter with 10u of rhigh (about 30 kOhm), kept | 31.5 dB (slow, -20 C) | 33.6 dB (fast, -20 C) | psrr bench, whole sign-off run; cold corners want a larger drop |
 | PMOS level shift (4u/1u and 20u/1u) between copy and filter | 0 dB to 27 dB | | the shift was 0.45 V and put the copies in triode |
 | references, copies and OTA loads at L = 16u, twice the width | 35.6 dB (estimate) | 37 dB | the core's own movement now dominates |
+| OTA1 loads at 8u and 7u instead of 10u, to match their VSG to the core PMOS | 29.8 dB and 27.7 dB (estimate) | | shifts the core's movement down at every corner; its spread from cold to hot stays |
 
 The core itself moves. Alone, with a fixed tail bias, the voltage across R1 falls by 0.85% from 1.08 V
 to 1.32 V at slow, -20 C (`signoff sim signoff/dvbe_core.toml core_alone --corner slow --at
 vdd=1.08,1.32`, extracted and schematic alike). In the whole bias generator the tail current's own
 supply dependence cancels most of that, and the core's current moves by -0.17% (slow, -20 C) to +0.28%
-(fast, 100 C), about 37 dB on its own at the worst point. So no drain resistor or copy length can reach
+(fast, 100 C), about 37 dB on its own at the worst point. OTA1's systematic offset is what moves. Its load diode and output sit at different VSG (59 mV apart
+in the core-alone bench, about 10 mV in the whole bias generator), so its input pair works at unequal
+VDS and the offset follows VDD through their gds. Changing the load width shifts the core's movement at
+every corner alike but leaves its spread of about 0.45% between cold and hot. So no drain resistor,
+copy length or load width can reach
 40 dB at every corner point until OTA1's offset stops moving with VDD, and the two psrr DC rows stay in
 the pending list with their best figures.
 

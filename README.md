@@ -19,7 +19,7 @@ flat cycles, and the reading is T = a + b·g(X), with g a cubic in ln X from the
 
 ## Results
 
-Figures from one `signoff run signoff/tsense.toml`, with the core, converter and start-up simulated
+Figures from one `signoff run signoff/tsense.toml` (25 minutes on 8 cores, 156 core-minutes), with the core, converter and start-up simulated
 from their extracted layouts and the mirror bank, rings and buffers from their schematics. Each is the
 worst over the corner points of its row. The datasheet (doc/datasheet.md) has the operating point, the
 ring block bench, the drawn blocks, the solver settings and the CPU time. Rows not met, and every part
@@ -27,20 +27,20 @@ not built yet (model, self-checking logic bench, flow), are listed in `signoff/p
 
 | Row | Worst figure | Limit | Status |
 |---|---|---|---|
-| reading_typical | 0.65 C (typical, 100 C) | at most 2.0 C | met |
-| conversion_corners | 0.91 counts (fast, 100 C) | at most 2 | met |
-| supply_shift | 0.80 C (fast, 100 C) | at most 1.0 C | met |
-| supply_shift_mismatch | 0.83 C (typical, 100 C, 5 samples) | at most 1.0 C | met |
-| ripple_shift | 0.029 C (slow, 100 C) | at most 0.5 C | met |
-| psrr_ptat_dc | 31.5 dB (slow, -20 C) | at least 40 dB | pending |
-| psrr_flat_dc | 33.6 dB (fast, -20 C) | at least 40 dB | pending |
-| psrr_ptat_10mhz | 34.7 dB (fast, -20 C) | at least 20 dB | met |
-| psrr_flat_10mhz | 33.4 dB (fast, -20 C) | at least 20 dB | met |
-| startup | 16.1 us (slow, -20 C) | at most 20 us | met |
+| reading_typical | 0.56 C (typical, 25 C) | at most 2.0 C | met |
+| conversion_corners | 0.79 counts (typical, 100 C) | at most 2 | met |
+| supply_shift | 0.73 C (fast, 100 C) | at most 1.0 C | met |
+| supply_shift_mismatch | 0.75 C (typical, 100 C, 5 samples) | at most 1.0 C | met |
+| ripple_shift | 0.029 C (slow, -20 C) | at most 0.5 C | met |
+| psrr_ptat_dc | 33.2 dB (typical, -20 C) | at least 40 dB | pending |
+| psrr_flat_dc | 34.5 dB (fast, -20 C) | at least 40 dB | pending |
+| psrr_ptat_10mhz | 35.5 dB (fast, -20 C) | at least 20 dB | met |
+| psrr_flat_10mhz | 33.9 dB (fast, -20 C) | at least 20 dB | met |
+| startup | 16.0 us (slow, -20 C) | at most 20 us | met |
 | stability_core | 99.9 deg (fast, 100 C) | at least 60 deg | met |
-| stability_converter | 63.5 deg (slow, -20 C) | at least 60 deg | met |
-| power_analog | 21.0 uW (typical) | at most 60 uW | met |
-| ptat_frequency_supply (own row) | 40.3 MHz (slow, -20 C) | at least 30 MHz | met |
+| stability_converter | 70.0 deg (slow, -20 C) | at least 60 deg | met |
+| power_analog | 21.1 uW (typical) | at most 60 uW | met |
+| ptat_frequency_supply (own row) | 42.5 MHz (slow, -20 C) | at least 30 MHz | met |
 
 The drawn core and converter pass their own configurations (SIGNOFF PASS). The start-up is drawn, clean
 and matched, but its own row on the released pull current misses at the fast corner (7.42 nA against

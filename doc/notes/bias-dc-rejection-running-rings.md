@@ -17,7 +17,10 @@ the rail capacitors set the impedance. At the fast corner, 100 C, a 10 us run an
 within 0.2 dB. At slow, -20 C they did not: runs with the supply step at 5 us, 7 us and 12 us gave
 31.5 dB, 36.7 dB and 32.1 dB for i_ptat and 41.8 dB, 37.8 dB and 37.9 dB for i_flat, because the
 PTAT current there still drifts by about 0.02% a microsecond after 5 us. So the DC figures carry a few
-dB of uncertainty at the cold corners, and all of them stay well below 40 dB at the worst point.
+dB of uncertainty at the cold corners, and all of them stay well below 40 dB at the worst point. The
+larger converter compensation and the smaller buffer input, which change the bias generator only through
+its settling, moved single corner points by up to 17 dB between two sign-off runs (slow, 100 C: 52.9 dB
+to 35.2 dB for i_ptat), while the worst point moved from 31.5 dB to 33.2 dB.
 
 ## Attempts
 
@@ -28,7 +31,7 @@ used only to compare the variants quickly.
 | Attempt | i_ptat | i_flat | Note |
 |---|---|---|---|
 | pi filter with 31u of rhigh (about 100 kOhm), drains 0.17 V above VBE hot | 30.4 dB (estimate) | 39.0 dB | hot corners want a smaller drop |
-| pi filter with 10u of rhigh (about 30 kOhm), kept | 31.5 dB (slow, -20 C) | 33.6 dB (fast, -20 C) | psrr bench, whole sign-off run; cold corners want a larger drop |
+| pi filter with 10u of rhigh (about 30 kOhm), kept | 31.5 dB (slow, -20 C); 33.2 dB (typical, -20 C) in the final design | 33.6 dB (fast, -20 C); 34.5 dB (fast, -20 C) in the final design | psrr bench, whole sign-off runs; cold corners want a larger drop |
 | PMOS level shift (4u/1u and 20u/1u) between copy and filter | 0 dB to 27 dB | | the shift was 0.45 V and put the copies in triode |
 | references, copies and OTA loads at L = 16u, twice the width | 35.6 dB (estimate) | 37 dB | the core's own movement now dominates |
 | OTA1 loads at 8u and 7u instead of 10u, to match their VSG to the core PMOS | 29.8 dB and 27.7 dB (estimate) | | shifts the core's movement down at every corner; its spread from cold to hot stays |

@@ -4,12 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 BLOCK_CONFIGS := signoff/dvbe_core.toml signoff/vbe_converter.toml signoff/startup.toml
 
-.PHONY: all setup reading trim tolerance crossings layout-rules test signoff check clean
+.PHONY: all setup reading trim model tolerance crossings layout-rules test signoff check clean
 
 all: rtl layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Python packages that the measurements, the trim and the tests import
 setup: build/.setup
@@ -23,9 +24,14 @@ build/.setup: requirements.txt
 reading: setup rtl
 	signoff sim $(CONFIG) conversion --corner typical --at temp=25
 
-# regenerates the committed typical trim from block benches at the typical corner
+# regenerates the committed typical trim from the model at the typical corner
 trim: setup
 	$(PYTHON) -m tsense.trim --folder build/trim
+
+# the model at one corner with our own kit header, outside signoff: make model CORNER=slow
+CORNER ?= typical
+model: setup
+	$(PYTHON) -m tsense.model --corner $(CORNER) --folder build/model/$(CORNER)
 
 # solver settings against a tight run, whole circuit at the fast corner
 tolerance: setup

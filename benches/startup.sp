@@ -37,6 +37,7 @@ let charge_area_flat = integ(integ(i(Vmeter_flat)))
 let gate_ptat = v(xbias.xloops.xmirror.pgf_ptat)
 let gate_ctat = v(xbias.xloops.xmirror.pgf_ctat)
 linearize charge_area_ptat charge_area_flat gate_ptat gate_ctat
+wrdata startup_currents.dat charge_area_ptat charge_area_flat gate_ptat gate_ctat
 
 * reference run at full VDD, rings oscillating
 * The buffers' load gates take a little charge from the PTAT gate line when they start switching, and

@@ -50,6 +50,10 @@ module tsense_ctrl (
     logic        finished_meta, finished_sync;
     logic        ptat_finished;
     logic        ack_late;
+    logic        ptat_late;
+    logic        conversion_late;
+
+    assign conversion_late = ack_late || ptat_late;
 
     always_ff @(posedge clk or negedge reset_done) begin
         if (!reset_done) begin
@@ -93,14 +97,15 @@ module tsense_ctrl (
                 end
 
                 RUN: begin
-                    // ack_late settled long before the PTAT count finished, so it needs no synchroniser.
+                    // ack_late and ptat_late settled long before the PTAT count finished, so they need no
+                    // synchroniser.
                     if (finished_sync) begin
                         state      <= IDLE;
                         arm        <= 1'b0;
-                        ring_clear <= ack_late;
+                        ring_clear <= conversion_late;
                         busy       <= 1'b0;
                         done       <= 1'b1;
-                        timeout    <= ack_late;
+                        timeout    <= conversion_late;
                     end else if (timer_expired) begin
                         state      <= IDLE;
                         arm        <= 1'b0;
@@ -129,6 +134,7 @@ module tsense_ctrl (
     assign timer_expired = timer >= {1'b0, window_length} + TIMEOUT_MARGIN;
 
     // flat domain: request and window count
+    logic        ptat_alive;
     logic        arm_flat;
     logic        ack_flat;
     logic        request;
@@ -136,32 +142,87 @@ module tsense_ctrl (
     logic [15:0] window_count;
     logic        ptat_enable;
 
-    always_ff @(posedge clk_flat or posedge ring_clear) begin
-        if (ring_clear) begin
+    // arm_flat matters only until the request rises and ack_flat only until it is set, so each stops
+    // its own clock there, which saves two registers at the ring rate.
+    logic arm_clock, ack_clock;
+
+    clock_gate arm_gate (
+        .clock (clk_flat),
+        .enable(!request_started),
+        .gated (arm_clock)
+    );
+
+    clock_gate ack_gate (
+        .clock (clk_flat),
+        .enable(!ack_flat),
+        .gated (ack_clock)
+    );
+
+    always_ff @(posedge arm_clock or posedge ring_clear) begin
+        if (ring_clear)
             arm_flat <= 1'b0;
-            ack_flat <= 1'b0;
-        end else begin
+        else
             arm_flat <= arm;
+    end
+
+    always_ff @(posedge ack_clock or posedge ring_clear) begin
+        if (ring_clear)
+            ack_flat <= 1'b0;
+        else
             ack_flat <= ptat_enable;
+    end
+
+    // Window end. The ripple of the upper count bits can take most of a flat cycle, so they are
+    // sampled on the falling edge of window_count[0], two flat cycles after they last moved, and the
+    // samples describe the count's next even and odd values. Only window_count[0] is read at the
+    // ring rate.
+    logic [16:0] window_last;
+    logic [16:0] next_even;
+    logic        upper_valid, even_reached, odd_reached;
+    logic        window_reached;
+
+    assign window_last = {1'b0, window_length} - 17'd1;
+    assign next_even   = {window_count[15:1] + 16'd1, 1'b0};
+
+    always_ff @(negedge window_count[0] or posedge ring_clear) begin
+        if (ring_clear) begin
+            upper_valid  <= 1'b0;
+            even_reached <= 1'b0;
+            odd_reached  <= 1'b0;
+        end else begin
+            upper_valid  <= 1'b1;
+            even_reached <= next_even >= window_last;
+            odd_reached  <= next_even + 17'd1 >= window_last;
         end
     end
 
-    // The ripple count is compared one flat cycle after it last moved, so it has settled. The request
-    // falls after exactly window_length cycles when the acknowledge came in time, and later otherwise.
+    // Before the first sample the count is 0 or 1, and window_last is at least 1.
+    assign window_reached = upper_valid ? (window_count[0] ? odd_reached : even_reached)
+                                        : (window_count[0] && window_last == 17'd1);
+
+    // The request falls after exactly window_length cycles when the acknowledge came in time, and
+    // later otherwise.
     always_ff @(posedge clk_flat or posedge ring_clear) begin
         if (ring_clear)
             request <= 1'b0;
         else if (!request)
             request <= arm_flat && !request_started;
         else
-            request <= !(ack_flat && window_count >= window_length - 16'd1);
+            request <= !(ack_flat && window_reached);
     end
 
+    // A PTAT ring with no edge between the clear and the rise of the request started inside the window,
+    // so its count is short and the conversion ends with timeout. The clear ends at least one clk cycle
+    // before the request, so a running ring has set ptat_alive by then. ptat_alive can change as the
+    // request rises only when the ring starts at that moment, and either value is then right to one count.
     always_ff @(posedge request or posedge ring_clear) begin
-        if (ring_clear)
+        if (ring_clear) begin
             request_started <= 1'b0;
-        else
+            ptat_late       <= 1'b0;
+        end else begin
             request_started <= 1'b1;
+            ptat_late       <= !ptat_alive;
+        end
     end
 
     // A PTAT ring that starts only after the window count passed 16 would give a short count, so the
@@ -192,6 +253,23 @@ module tsense_ctrl (
             request_meta <= request;
             ptat_enable  <= request_meta;
         end
+    end
+
+    // ptat_alive stops its own clock once set, so it draws no power at the ring rate after the
+    // ring's first edge.
+    logic alive_clock;
+
+    clock_gate alive_gate (
+        .clock (clk_ptat),
+        .enable(!ptat_alive),
+        .gated (alive_clock)
+    );
+
+    always_ff @(posedge alive_clock or posedge ring_clear) begin
+        if (ring_clear)
+            ptat_alive <= 1'b0;
+        else
+            ptat_alive <= 1'b1;
     end
 
     ripple_counter #(.WIDTH(17)) ptat_counter (
@@ -239,5 +317,25 @@ module ripple_counter #(
                 count[stage] <= ~count[stage];
         end
     end
+
+endmodule
+
+
+// Clock gate: the enable passes a latch that is open while the clock is low, so the gated clock
+// keeps whole pulses.
+module clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+    logic enable_latched;
+
+    always_latch begin
+        if (!clock)
+            enable_latched = enable;
+    end
+
+    assign gated = clock & enable_latched;
 
 endmodule

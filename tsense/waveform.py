@@ -7,7 +7,7 @@ class MeasurementError(RuntimeError):
     """A waveform or table that cannot give the figure asked for."""
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -15,8 +15,8 @@ def read_table(path):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: no 'time' header line")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: no '{scale}' header line")
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
     for number, row in enumerate(rows, start=2):

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice by reading and hand calculation before any simulation, and a third time
-after the first cut was built, with two trial simulations beside it. Each finding is kept
-here with its fix and the test or run that covers it. A case that is not covered yet stands in
-``signoff/pending`` under the key given in the last column.
+after the first cut was built, with two trial simulations beside it. The last table holds the faults
+that the model, the self-checking logic bench and the routed logic showed when they were built; no
+separate review read them. Each finding is kept here with its fix and the test or run that covers it.
+A case that is not covered yet stands in ``signoff/pending`` under the key given in the last column.
 
 First review
 ------------
@@ -32,15 +33,16 @@ First review
      - high
      - Rings near 50 MHz, ripple counters read after the stop, one or two flip-flops a ring domain at the
        ring rate.
-     - power bench (power_analog); routed power report (power_logic, not built yet:
-       ``tsense:spec:power_logic``)
+     - power bench (power_analog); routed power report (power_logic, missed and pending:
+       ``tsense:spec:power_logic``, note "The counters take more than the power row allows")
    * - 3
      - The routed power report would take its clocks from the 7.5 ns timing constraints and the slow and
        fast libraries only.
      - high
      - A separate power pass at typ_1p20V_25C with the ring clocks at their typical frequencies from a
        named transistor run and activity from the RTL bench.
-     - flow script, not built yet (``tsense:spec:power_logic``)
+     - flow bench (``python3 -m tsense.flow_report``), whose power pass prints the library, the
+       frequencies and their source (power_logic)
    * - 4
      - With the core's compensation the converter loop (gain VBE/(n VT), 13 to 27) crosses near 10 MHz
        with 35 to 40 degrees of phase margin.
@@ -66,21 +68,21 @@ First review
        not proportional to absolute temperature and every budget was 16% loose.
      - medium
      - gamma near 0.16 from the kit's VBE slope, budgets restated against 0.23%/K.
-     - supply bench (supply_shift); model rows error_trimmed and error_untrimmed, not built yet
-       (``tsense:spec:error_trimmed``)
+     - supply bench (supply_shift); model rows error_trimmed and error_untrimmed
    * - 8
      - A window of 0 or 1 lets the enable slip between two PTAT edges, and a stopped ring hangs the
        conversion.
      - medium
      - Windows below 2 count as 2, the enable is a request held until acknowledged, and a clk-domain
        counter ends an overrun with timeout.
-     - Icarus smoke bench (tests/test_ctrl.py); the self-checking bench (logic_bench) is not built yet
-       (``tsense:spec:logic_bench``)
+     - self-checking logic bench (logic_bench) with windows 0, 1, 2 and stopped and late ring clocks;
+       Icarus smoke bench (tests/test_ctrl.py)
    * - 9
      - reading_typical cannot fail if the typical trim comes from the same whole-circuit runs.
      - medium
-     - The typical trim is made from block benches at the typical corner (``python3 -m tsense.trim``).
-     - conversion bench (reading_typical); model_agreement, not built yet
+     - The typical trim is made by the model from block benches at the typical corner
+       (``python3 -m tsense.trim``).
+     - conversion bench (reading_typical); model_agreement
    * - 10
      - The CPU budget summed to about 240 core-minutes with the planted faults.
      - medium
@@ -106,7 +108,8 @@ Second review
      - high
      - Each seeded model sample characterises two separately drawn ring instances, one for f_P and one
        for f_F, and a model test shows that unequal rings change X.
-     - model, not built yet (``tsense:spec:error_trimmed``, ``model_two_rings``)
+     - model bench (error_trimmed with 5 samples at every corner); model test
+       ``test_unequal_rings_move_the_ratio_their_way``
    * - 2
      - The rings move as 1/VDD, so a PTAT ring that just meets 33 MHz at slow, -20 C, 1.08 V runs near
        27 MHz at 1.32 V.
@@ -129,7 +132,8 @@ Second review
      - high
      - The psrr bench runs with the extracted core, converter and start-up in place of their
        schematics, with the mirror bank and ring loads attached.
-     - psrr bench on extracted netlists, not built yet (``psrr_extracted``)
+     - psrr bench, which simulates the extracted core, converter and start-up through the layout keys
+       of the models configuration
 
 Third review: the first cut and the ring revision
 -------------------------------------------------
@@ -158,8 +162,8 @@ Third review: the first cut and the ring revision
      - high
      - No starving devices. Inverter gates of 0.5 um2 each, and the long matched copies in the mirror
        bank set the currents.
-     - supply_shift_mismatch (5 samples); the model's two-ring samples, not built yet
-       (``model_two_rings``)
+     - supply_shift_mismatch (5 samples); the model's seeded samples with two ring instances
+       (error_trimmed)
    * - 3
      - Zero-volt probe sources inside dvbe_core and vbe_converter would fail LVS once drawn.
      - high
@@ -192,9 +196,10 @@ Third review: the first cut and the ring revision
      - k falls with temperature, so a trim quadratic in X leaves 0.2 C to 0.7 C of residual at typical
        and more at a corner whose k differs.
      - high
-     - T = a + b g(X) with g a cubic in ln X from the typical block benches, and only a and b trimmed.
-     - ``make trim`` prints the fit residual; reading_typical; error_trimmed on the model, not built
-       yet (``tsense:spec:error_trimmed``)
+     - T = a + b g(X) with g a cubic in ln X fitted to the model's X(T) at typical, and only a and b
+       trimmed.
+     - ``make trim`` and the model bench print the fit residual; reading_typical; error_trimmed on the
+       model
    * - 8
      - The copies' gate filters, not the loops, set the start-up settling at slow, -20 C.
      - high
@@ -206,8 +211,8 @@ Third review: the first cut and the ring revision
      - The trial PTAT ring ran at 29.9 MHz at slow, -20 C.
      - medium
      - Stage load cut to two 0.5 um2 gates, one dummy buffer input and 0.6 fF of wire.
-     - own row ptat_frequency_supply at every corner and both temperature ends; resolution rows on
-       the model, not built yet
+     - own row ptat_frequency_supply at every corner and both temperature ends; resolution_frequency
+       and resolution_lsb on the model
    * - 10
      - With current-fed rings the bias currents are the main supply term, and i_ptat's DC rejection
        was 29.6 dB.
@@ -224,3 +229,48 @@ Third review: the first cut and the ring revision
      - Whole-circuit benches at reltol 1e-3 with a 100 ps step (``make tolerance``), a short start-up
        reference run, rails started near their running level.
      - core-minutes per bench in the datasheet, from the CI run
+
+Found while building the model and the routed logic
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The model's bias frame started both rails at 0.5 V. At typical, 100 C the flat rail runs near
+       0.47 V, so i_flat read 0.7% high over the first 1.5 us and the model read 2.3 C below the
+       transistors.
+     - high
+     - Each rail and copy drain starts at its running level from an operating point and the ring
+       bench (note "The model's bias frame must start with the rails at their running level").
+     - model_agreement at every corner
+   * - 2
+     - A PTAT ring whose first edge came just after the request rose, but soon enough to acknowledge
+       before flat count 16, gave a short code with timeout low.
+     - high
+     - ptat_alive, set by the ring's first edge after the clear, and ptat_late, sampled as the
+       request rises, end such a conversion with timeout (note "A PTAT ring that started just after
+       the request gave a short count flagged valid").
+     - self-checking logic bench (logic_bench), late-ring cases
+   * - 3
+     - The 16-bit ripple window count and its comparison took 8.19 ns against 7.60 ns at the slow
+       library, a setup slack of -0.586 ns.
+     - high
+     - The upper count bits are sampled on the falling edge of window_count[0] and only
+       window_count[0] is read at the ring rate (note "The window comparison missed setup at the slow
+       library").
+     - flow bench (setup_slack_slow, setup_slack_fast); logic_bench
+   * - 4
+     - The counters take 77 uW to 80 uW in the routed power report against the 60 uW row, because
+       more registers than planned must see every ring edge.
+     - high
+     - No clock tree on the ring clocks and latch-based gates on three registers that settle once. The
+       row stays open (note "The counters take more than the power row allows").
+     - flow bench (``tsense:spec:power_logic``, ``tsense:goals:power_total_uw``)
+

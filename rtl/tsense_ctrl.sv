@@ -178,7 +178,7 @@ module tsense_ctrl (
     // ring rate.
     logic [16:0] window_last;
     logic [16:0] next_even;
-    logic        upper_valid, even_reached, odd_reached;
+    logic        even_reached, odd_reached;
     logic        window_reached;
 
     assign window_last = {1'b0, window_length} - 17'd1;
@@ -186,19 +186,17 @@ module tsense_ctrl (
 
     always_ff @(negedge window_count[0] or posedge ring_clear) begin
         if (ring_clear) begin
-            upper_valid  <= 1'b0;
             even_reached <= 1'b0;
             odd_reached  <= 1'b0;
         end else begin
-            upper_valid  <= 1'b1;
             even_reached <= next_even >= window_last;
             odd_reached  <= next_even + 17'd1 >= window_last;
         end
     end
 
-    // Before the first sample the count is 0 or 1, and window_last is at least 1.
-    assign window_reached = upper_valid ? (window_count[0] ? odd_reached : even_reached)
-                                        : (window_count[0] && window_last == 17'd1);
+    // Before the first sample the count is 0 or 1, and window_last is at least 1, so the cleared
+    // registers are right except for an odd count with window_last of 1, which is ORed in.
+    assign window_reached = window_count[0] ? (odd_reached || window_last == 17'd1) : even_reached;
 
     // The request falls after exactly window_length cycles when the acknowledge came in time, and
     // later otherwise.

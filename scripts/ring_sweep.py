@@ -28,10 +28,10 @@ COMMAND = "python3 scripts/ring_sweep.py"
 
 
 def point(folder, temp, current_ua, vdd):
-    """blocks.RING as blocks.ring_frequency runs it, keeping the current that the ring really drew."""
+    """One point of blocks.RING, keeping the current that the ring really drew."""
     # We plot against the metered current because the leak correction is taken at the operating
-    # point, where the rail sits higher than when the ring runs. The ring then draws about 10 nA more
-    # than asked, beyond the 0.2% that ring_frequency accepts.
+    # point, where the rail sits higher than when the ring runs, so the ring draws about 10 nA more
+    # than asked.
     simulator = Simulator.at_corner(Path(folder) / f"temp{temp}_{current_ua:.3f}ua", "typical")
     body = blocks.RING.format(current_ua=current_ua, vdd=vdd, temp=temp, half=vdd / 2, periods=PERIODS,
                               last=1 + PERIODS, settle=SETTLE_NS, stop=SETTLE_NS + PERIODS * 30)

@@ -1,35 +1,6 @@
-"""Block benches that the trim and the model are built from: bias currents and one ring's frequency."""
-
-import numpy as np
+"""Block benches that the model is built from: the bias generator with its rings, and both ring instances."""
 
 from .waveform import MeasurementError, frequency, ratio, read_table, rising_edges
-
-# Mean currents with the rings running. At an operating point the rings sit at their balanced
-# midpoint, with rails about 0.2 V higher than when they run, and the copies' currents differ by
-# up to 0.7%. Only means are taken, so the loose tolerance costs no needed accuracy.
-BIAS = """
-Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
-Vmeter_ptat i_ptat i_ptat_ring 0
-Vmeter_flat i_flat i_flat_ring 0
-Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
-Cpin_ptat clk_ptat 0 5f
-Cpin_flat clk_flat 0 5f
-.ic v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0 v(i_ptat)=0.5 v(i_flat)=0.5
-.control
-option temp = {temp}
-option reltol = 1e-3
-save i(vmeter_ptat) i(vmeter_flat)
-tran 1n 6u 0 2n
-meas tran ptat avg i(vmeter_ptat) from=4u to=6u
-meas tran flat avg i(vmeter_flat) from=4u to=6u
-let i_ptat_ua = ptat * 1e6
-let i_flat_ua = flat * 1e6
-echo "i_ptat_ua = $&i_ptat_ua"
-echo "i_flat_ua = $&i_flat_ua"
-.endc
-"""
 
 # One ring on its fed rail as in bias_mirror: the bench current with a copy's output resistance of
 # about 20 MOhm, raised by what that resistance takes so that the ring gets exactly the current asked,
@@ -64,32 +35,6 @@ echo "f_mhz = $&f_mhz"
 echo "i_ua = $&i_ua"
 .endc
 """
-
-
-def bias_currents(simulator, temp, vdd):
-    """i_ptat and i_flat into the running rings, in amperes."""
-    figures = simulator.run(f"bias currents at {temp} C", BIAS.format(vdd=vdd, temp=temp))
-    try:
-        return figures["i_ptat_ua"] * 1e-6, figures["i_flat_ua"] * 1e-6
-    except KeyError as error:
-        raise MeasurementError(f"the bias bench printed no {error}") from error
-
-
-def ring_frequency(simulator, current, temp, vdd, periods=30):
-    """One ring with its buffer fed from the bench at a given current, in hertz."""
-    # the rail settles in about a microsecond, then count periods of a ring of 33 MHz or more
-    settle_ns = 1200
-    stop_ns = settle_ns + periods * 30
-    body = RING.format(current_ua=current * 1e6, vdd=vdd, temp=temp, half=vdd / 2,
-                       periods=periods, last=1 + periods, settle=settle_ns, stop=stop_ns)
-    figures = simulator.run(f"ring at {current * 1e6:.3f} uA, {temp} C", body)
-    try:
-        frequency, measured = figures["f_mhz"] * 1e6, figures["i_ua"] * 1e-6
-    except KeyError as error:
-        raise MeasurementError(f"the ring bench printed no {error}") from error
-    if not np.isclose(measured, current, rtol=2e-3):
-        raise MeasurementError(f"the ring drew {measured * 1e6:.4f} uA, not {current * 1e6:.4f} uA")
-    return frequency
 
 
 # The bias generator at its operating point with both rails held by sources near their running level:

@@ -25,6 +25,8 @@ set levels = ( 1.08 1.20 1.32 )
 if probe_offset > 1e-7
   set levels = ( 1.08 1.32 )
 end
+* back to the constant plot, so that the counters below outlive the operating point's plot
+setplot const
 save v(clk_ptat) v(clk_flat)
 let runs = 0
 foreach level $levels

@@ -121,7 +121,7 @@ RING_STEP = 1.1
 # currents metered where they leave the pi filters. Each rail and each copy's drain starts at its
 # running level from the ring bench and the operating point: from 0.5 V the flat rail took about
 # 2 us to settle at 100 C and its current read 0.7% high meanwhile. The means are taken over
-# 0.3 us to 1.0 us, and a long run also writes the clock edges for a transistor reading over the 5 us
+# 0.3 us to 0.8 us, and a long run also writes the clock edges for a transistor reading over the 5 us
 # window from 0.5 us.
 FRAME = """
 Vsupply supply 0 {vdd}
@@ -141,10 +141,10 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeter_ptat) i(vmeter_flat) v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
 tran 50p {stop}u 0 100p
-meas tran ptat avg i(vmeter_ptat) from=0.3u to=1u
-meas tran flat avg i(vmeter_flat) from=0.3u to=1u
-meas tran rail_ptat avg v(rail_ptat) from=0.3u to=1u
-meas tran rail_flat avg v(rail_flat) from=0.3u to=1u
+meas tran ptat avg i(vmeter_ptat) from=0.3u to=0.8u
+meas tran flat avg i(vmeter_flat) from=0.3u to=0.8u
+meas tran rail_ptat avg v(rail_ptat) from=0.3u to=0.8u
+meas tran rail_flat avg v(rail_flat) from=0.3u to=0.8u
 wrdata {table} v(clk_ptat) v(clk_flat)
 let i_ptat_ua = ptat * 1e6
 let i_flat_ua = flat * 1e6

@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,7 +27,7 @@ TRIM_POINTS = (0.0, 80.0)
 CONVERSION_S = 250e-6
 WINDOW = 12500
 LONG_US = 5.5
-SHORT_US = 1.0
+SHORT_US = 0.8
 NOISE_BAND = (1.0, 100e6)
 TRIM = Path(__file__).with_name("typical_trim.json")
 
@@ -179,7 +180,11 @@ def supply_sensitivity(values_by_vdd):
 
 
 def point(simulator, temp, vdd, stop_us, tag):
-    """One temperature: the operating point, both rings near its currents, then the running frame."""
+    """One temperature: the operating point, both rings near its currents, then the running frame.
+
+    The decks run in a folder of their own, so that points can run side by side.
+    """
+    simulator = Simulator(simulator.folder / tag, simulator.header, simulator.netlist)
     start = blocks.operating_point(simulator, temp, vdd)
     currents = (start["i_ptat"], start["i_flat"])
     points = blocks.rings(simulator, temp, vdd, currents, tag)
@@ -188,16 +193,22 @@ def point(simulator, temp, vdd, stop_us, tag):
     return frame, points
 
 
+def side_by_side(jobs):
+    """Runs point() for each (simulator, temp, vdd, stop_us, tag), one ngspice thread each."""
+    with ThreadPoolExecutor(max(1, len(jobs))) as pool:
+        return list(pool.map(lambda job: point(*job), jobs))
+
+
 def characterise(simulator, vdd, whole=True):
     """Block benches at the simulator's corner; returns the sensor and what else the figures need.
 
     whole=False leaves out the transistor readings, the supply ends and the noise, which only the
     unseeded run's figures use.
     """
-    frames, points = {}, {}
-    for temp in GRID:
-        long = whole and temp in AGREEMENT
-        frames[temp], points[temp] = point(simulator, temp, vdd, LONG_US if long else SHORT_US, f"{temp:g}")
+    jobs = [(simulator, temp, vdd, LONG_US if whole and temp in AGREEMENT else SHORT_US, f"t{temp:g}") for temp in GRID]
+    results = side_by_side(jobs)
+    frames = {temp: frame for temp, (frame, _) in zip(GRID, results)}
+    points = {temp: rings for temp, (_, rings) in zip(GRID, results)}
     bias = Bias.fit(GRID, [frames[t]["i_ptat"] for t in GRID], [frames[t]["i_flat"] for t in GRID], vdd)
     ring_ptat = Ring.fit(GRID, [points[t]["ptat"] for t in GRID], vdd)
     ring_flat = Ring.fit(GRID, [points[t]["flat"] for t in GRID], vdd)
@@ -213,10 +224,10 @@ def characterise(simulator, vdd, whole=True):
     cold = GRID[0]
     currents = {vdd: (frames[cold]["i_ptat"], frames[cold]["i_flat"])}
     measured = {}
-    for supply in SUPPLY_RANGE:
-        if abs(supply - vdd) < 1e-6:
-            continue
-        end, measured[supply] = point(simulator, cold, supply, SHORT_US, f"{cold:g}_{supply:g}v")
+    ends = [supply for supply in SUPPLY_RANGE if abs(supply - vdd) > 1e-6]
+    results = side_by_side([(simulator, cold, supply, SHORT_US, f"t{cold:g}_{supply:g}v") for supply in ends])
+    for supply, (end, rings) in zip(ends, results):
+        measured[supply] = rings
         currents[supply] = (end["i_ptat"], end["i_flat"])
         found["supplies"].append(supply)
     bias.supply_ptat = supply_sensitivity({supply: pair[0] for supply, pair in currents.items()})

@@ -41,8 +41,12 @@ class Simulator:
         return cls(folder, header, netlist)
 
     @classmethod
-    def at_corner(cls, folder, corner):
-        """Our own header, for generating the typical trim outside signoff."""
+    def at_corner(cls, folder, corner, cells=None):
+        """Our own header, for generating the typical trim outside signoff.
+
+        cells: a netlist of all six blocks to use in place of their schematics, for example the
+        cells.spice that signoff writes with the drawn blocks extracted.
+        """
         if corner not in CORNERS:
             raise MeasurementError(f"no corner {corner!r}")
         kit = os.path.expandvars(MODELS)
@@ -52,8 +56,14 @@ class Simulator:
         header = "".join(f".lib {kit}/corner{library}.lib {setting[key]}\n"
                          for library, key in (("MOSlv", "mos"), ("RES", "res"), ("CAP", "cap"), ("HBT", "hbt")))
         header += ".option reltol=1e-4 method=gear\n"
-        cells = "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS)
-        return cls(folder, header, cells + f".include {ROOT / 'circuits' / 'tsense.spice'}\n")
+        if cells is None:
+            netlist = "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS)
+        else:
+            cells = Path(cells).resolve()
+            if not cells.is_file():
+                raise MeasurementError(f"no cell netlist {cells}")
+            netlist = f".include {cells}\n"
+        return cls(folder, header, netlist + f".include {ROOT / 'circuits' / 'tsense.spice'}\n")
 
     def run(self, title, body):
         """Runs one deck and returns its printed figures; any error or missing figure raises."""

@@ -17,9 +17,9 @@ from .waveform import MeasurementError
 OUTPUT = Path(__file__).with_name("typical_trim.json")
 
 
-def make(folder):
+def make(folder, cells=None):
     """The cubic in ln X through the model's X(T) over the range, and its worst residual."""
-    simulator = Simulator.at_corner(folder, "typical")
+    simulator = Simulator.at_corner(folder, "typical", cells)
     sensor, found = model.characterise(simulator, CORNERS["typical"]["vdd"], whole=False)
     ratios = sensor.ratio(model.SPAN)
     trim = reading.fit(model.SPAN, ratios)
@@ -30,10 +30,11 @@ def make(folder):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default="build/trim", help="run folder for the block decks")
+    parser.add_argument("--cells", help="netlist of the six blocks, such as signoff's cells.spice with the drawn blocks extracted")
     parser.add_argument("--output", default=str(OUTPUT))
     args = parser.parse_args(argv)
     try:
-        trim, sensor, found, residual = make(args.folder)
+        trim, sensor, found, residual = make(args.folder, args.cells)
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -45,9 +46,10 @@ def main(argv):
                        "k_ptat": float(sensor.ring_ptat.exponent(temp)), "k_flat": float(sensor.ring_flat.exponent(temp)),
                        "x": float(sensor.ratio(temp))})
     record = {
-        "generated": "by python3 -m tsense.trim from the model at the typical corner (block benches: the bias "
-                     "generator with both rings running, and both ring instances fed from the bench); "
-                     "T = a + b*(u + g2*u**2 + g3*u**3), u = ln X, fitted over -20 C to 100 C; do not edit",
+        "generated": "by python3 -m tsense.trim (make trim) from the model at the typical corner (block benches: "
+                     "the bias generator with both rings running, and both ring instances fed from the bench), "
+                     + ("with the core, converter and start-up extracted by signoff" if args.cells else "on the schematics")
+                     + "; T = a + b*(u + g2*u**2 + g3*u**3), u = ln X, fitted over -20 C to 100 C; do not edit",
         **trim,
         "fit_residual_c": round(residual, 4),
         "points": [{key: float(f"{value:.7g}") for key, value in point.items()} for point in points],

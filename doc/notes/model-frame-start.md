@@ -15,9 +15,13 @@ is only the pi filter's charge.
 Each temperature point of the model now runs three decks. An operating point with the rails held at
 0.45 V gives each copy's current to within about 1% and the drop across each pi resistor. The ring
 bench runs both ring instances at those currents and gives each ring's rail level. The frame then
-starts with every rail and every copy drain at its running level and takes its means over 0.3 us to
-1.0 us. At typical the model's reading then agreed with the transistors' (0.5 us to 5.5 us, same start)
-within 0.66 C at 100 C, against 2.3 C before.
+starts with every rail and every copy drain at its running level and takes its means from 0.3 us (to
+1.0 us in this run, to 0.8 us now). At typical the model's reading then agreed with the transistors'
+(0.5 us to 5.5 us, same start) within 0.66 C at 100 C, against 2.3 C before.
+
+The PTAT gate line still drifts after that start, because the buffers' kick on it settles through the
+gate filter in a few microseconds. Over the 5 us window the whole circuit's X falls by about 0.1% at
+slow, -20 C, which is part of what model_agreement reports.
 
 The whole-circuit benches (conversion, supply, ripple) still start their rails at 0.5 V. Their rows
 compare readings taken in the same way (supply and ripple shifts) or counts against edges (conversion),

@@ -19,39 +19,67 @@ flat cycles, and the reading is T = a + b·g(X), with g a cubic in ln X from the
 
 ## Results
 
-Figures from one `signoff run signoff/tsense.toml` (25 minutes on 8 cores, 156 core-minutes), with the core, converter and start-up simulated
-from their extracted layouts and the mirror bank, rings and buffers from their schematics. Each is the
-worst over the corner points of its row. The datasheet (doc/datasheet.md) has the operating point, the
-ring block bench, the drawn blocks, the solver settings and the CPU time. Rows not met, and every part
-not built yet (model, self-checking logic bench, flow), are listed in `signoff/pending`.
+Figures from one `signoff run signoff/tsense.toml` on commit 4f054c4 (27.5 minutes on 8 cores, 194.5 CPU
+minutes), with the core, converter and start-up simulated from their extracted layouts, the mirror bank,
+rings and buffers from their schematics, the model from block benches at each corner, the logic in
+Icarus and the routed logic from the stock OpenROAD flow. Each is the worst over the corner points and
+samples of its row. The datasheet (doc/datasheet.md) has the key parameters, the operating point, the
+model, the power split and the CPU time.
 
-| Row | Worst figure | Limit | Status |
-|---|---|---|---|
-| reading_typical | 0.56 C (typical, 25 C) | at most 2.0 C | met |
-| conversion_corners | 0.79 counts (typical, 100 C) | at most 2 | met |
-| supply_shift | 0.73 C (fast, 100 C) | at most 1.0 C | met |
-| supply_shift_mismatch | 0.75 C (typical, 100 C, 5 samples) | at most 1.0 C | met |
-| ripple_shift | 0.029 C (slow, -20 C) | at most 0.5 C | met |
-| psrr_ptat_dc | 33.2 dB (typical, -20 C) | at least 40 dB | pending |
-| psrr_flat_dc | 34.5 dB (fast, -20 C) | at least 40 dB | pending |
-| psrr_ptat_10mhz | 35.5 dB (fast, -20 C) | at least 20 dB | met |
-| psrr_flat_10mhz | 33.9 dB (fast, -20 C) | at least 20 dB | met |
-| startup | 16.0 us (slow, -20 C) | at most 20 us | met |
-| stability_core | 99.9 deg (fast, 100 C) | at least 60 deg | met |
-| stability_converter | 70.0 deg (slow, -20 C) | at least 60 deg | met |
-| power_analog | 21.1 uW (typical) | at most 60 uW | met |
-| ptat_frequency_supply (own row) | 42.5 MHz (slow, -20 C) | at least 30 MHz | met |
+| Row | Worst figure | Limit | Source | Status |
+|---|---|---|---|---|
+| reading_typical | 1.54 C (typical, 100 C) | at most 2.0 C | whole circuit | met |
+| conversion_corners | 0.79 counts (typical, 100 C) | at most 2 | whole circuit | met |
+| supply_shift | 0.73 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.76 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
+| ripple_shift | 0.028 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
+| psrr_ptat_dc | 33.2 dB (typical, -20 C) | at least 40 dB | bias generator | pending |
+| psrr_flat_dc | 34.5 dB (fast, -20 C) | at least 40 dB | bias generator | pending |
+| psrr_ptat_10mhz | 35.5 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| psrr_flat_10mhz | 33.9 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| startup | 16.0 us (slow, -20 C) | at most 20 us | whole circuit | met |
+| stability_core | 99.9 deg (fast, 100 C) | at least 60 deg | bias generator | met |
+| stability_converter | 70.0 deg (slow, -20 C) | at least 60 deg | bias generator | met |
+| power_analog | 21.1 uW (typical) | at most 60 uW | whole circuit | met |
+| power_logic | 76.9 uW (typical library) | at most 60 uW | routed power report | pending |
+| model_agreement | 0.92 C (fast) | at most 1.0 C | model against whole circuit | met |
+| resolution_frequency | 42.8 MHz (slow) | at least 30 MHz | model | met |
+| resolution_lsb | 0.035 C (slow) | at most 0.05 C | model | met |
+| error_trimmed | 1.60 C (slow, 5 samples) | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.60 C (slow, 5 samples) | at most 1.5 C | model | missed, stretch |
+| error_untrimmed | 24.7 C (fast, 5 samples) | reported | model | |
+| logic_bench | 0 of 212 checks failed | 0 | RTL | met |
+| logic_reset | 0 unknown bits | 0 | RTL | met |
+| route_violations | 0 | 0 | routed logic | met |
+| setup and hold slack | 0.992 ns and 0.279 ns (slow), 0.413 ns and 0.114 ns (fast) | at least 0 | routed logic | met |
+| ptat_frequency_supply (own row) | 42.5 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
+| goal power_total_uw | 98.0 uW | at most 60 uW | analog plus logic | open |
 
 The drawn core and converter pass their own configurations (SIGNOFF PASS). The start-up is drawn, clean
 and matched, but its own row on the released pull current misses at the fast corner (7.42 nA against
-1 nA) and is pending. This is not a release: the model, logic bench and flow rows are still open.
+1 nA).
+
+## Release status
+
+This is not a release. `signoff run signoff/tsense.toml` ends in SIGNOFF OPEN and
+`signoff run signoff/startup.toml` in SIGNOFF OPEN. Every part of the specification is built, and the
+rows that miss are listed in `signoff/pending` with their best figures and the notes that record three
+or more attempts each:
+
+- psrr_ptat_dc and psrr_flat_dc, 33.2 dB and 34.5 dB against 40 dB (note "DC rejection of the bias
+  currents with current-fed rings").
+- power_logic, 76.9 uW against 60 uW, and with it the total power goal (note "The counters take more
+  than the power row allows").
+- The start-up's released pull, 7.42 nA against 1 nA (note "The released start-up leaks 7.4 nA from
+  pg_ptat at the fast corner").
 
 ## Set-up and use
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog,
-Python 3.11 with the klayout module (installed from PyPI by `make setup`), the IHP SG13G2 kit under
-`$PDK_ROOT` with its KLayout PCells, and `signoff`, the machine's sign-off command, which
-judges every row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog
+13, Yosys with read_slang, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+Python 3.11 with numpy, scipy, pytest and the klayout module (installed from PyPI by `make setup`), the
+IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, and `signoff`, the machine's sign-off command,
+which judges every row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
@@ -67,20 +95,26 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core, converter and start-up into build/layout/ |
-| `make trim` | regenerates the committed typical trim (`tsense/typical_trim.json`) from block benches at the typical corner |
+| `make trim` | regenerates the committed typical trim (`tsense/typical_trim.json`) from the model at the typical corner, with the drawn blocks extracted |
+| `make model CORNER=slow` | the model at one corner with our own kit header, outside signoff |
+| `make flow` | the conversion logic through the stock OpenROAD flow and its typical power pass, into build/flow |
+| `make -f mk/rtl.mk rtl-check` | the self-checking logic testbench and the reset test |
 | `make tolerance` | the solver-setting study at the fast corner, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md |
 | `make layout-plots` | the layout pictures in doc/plots/ |
+| `python3 scripts/model_plots.py`, `python3 scripts/transistor_plots.py` | the datasheet's curves from a sign-off run (matplotlib, installed by hand) |
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | circuits | one SPICE subcircuit a leaf block, and the top level `tsense.spice` |
-| benches | ngspice decks of the whole-circuit and block benches |
+| benches | ngspice decks of the whole-circuit and block benches, and the self-checking logic testbench |
 | rtl | the conversion logic in SystemVerilog |
-| tsense | Python: bench measurements, block benches, the typical trim, the layout rule measurement |
+| tsense | Python: bench measurements, the model and its block benches, the typical trim, the logic bench runner, the flow's report reader, the layout rule measurement |
+| flow | the OpenROAD-flow-scripts configuration, constraints and timing and power scripts of the conversion logic |
 | layout | KLayout scripts of the drawn blocks |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | pytest tests, the Icarus smoke bench, test cases |
-| doc | the design review, the datasheet and notes on design failures |
+| tests | pytest tests, the Icarus smoke bench, test cases and planted faults |
+| scripts | the datasheet's plot scripts and the ring sweep |
+| doc | the design review, the datasheet and its plots, and notes on design failures |

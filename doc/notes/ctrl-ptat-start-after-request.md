@@ -21,6 +21,8 @@ the request rises, ptat_late may take either value, and the count is then short 
 | ptat_alive | clk_ptat | the PTAT ring has had an edge since the last clear |
 | ptat_late | rising request | ptat_alive was low when the request rose |
 
-The fix costs one more flip-flop at the PTAT ring rate. Its data input stays high once set, so only its
-clock pin draws power, about 1.4 µW to 2.1 µW at 66 MHz. The path from ptat_alive to ptat_late crosses
-from clk_ptat to the request and is asynchronous, like the one from ptat_enable to ack_flat.
+The fix costs one more register on the PTAT ring clock. Its data input stays high once set, so it now
+stops its own clock through a latch-based gate, whose latch still sees every ring edge (2.9 µW in the
+routed power report at 66 MHz, against 4.2 µW for the register clocked alone). The path from ptat_alive
+to ptat_late crosses from clk_ptat to the request and is asynchronous, like the one from ptat_enable to
+ack_flat.

@@ -256,7 +256,7 @@ def figures(sensor, found, trim, vdd, seeded):
         k_ptat = sensor.ring_ptat.exponent(temp)
         k_flat = sensor.ring_flat.exponent(temp)
         lines.append(f"# {temp:5.0f} C: i_ptat {frame['i_ptat'] * 1e6:.4f} uA, i_flat {frame['i_flat'] * 1e6:.4f} uA, "
-                     f"f_ptat {points['ptat'][0][1] / 1e6:.3f} MHz, f_flat {points['flat'][0][1] / 1e6:.3f} MHz, "
+                     f"ring bench f_ptat {points['ptat'][0][1] / 1e6:.3f} MHz, f_flat {points['flat'][0][1] / 1e6:.3f} MHz, "
                      f"k {k_ptat:.3f} and {k_flat:.3f}, model X {sensor.ratio(temp):.5f}")
     result = {
         "error_trimmed_c": error_trimmed(sensor, trim),

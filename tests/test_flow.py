@@ -136,11 +136,40 @@ def test_vcd_without_annotated_pins_fails():
         flow_report.activity_annotation(text)
 
 
+# the head of the activity run's VCD, typed out here rather than kept as a waveform file
+VCD_HEADER = """\
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module tsense_ctrl_check $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 1 " rst_n $end
+$var wire 1 # start $end
+$var wire 16 $ window [15:0] $end
+$var wire 1 % \\window_count[9] $end
+$var wire 1 & \\window_count[8] $end
+$var wire 1 ' \\window_count[7] $end
+$var wire 1 ( \\window_count[6] $end
+$var wire 1 ) \\window_count[5] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+$end
+"""
+
+
 def test_scope_of_the_dut():
-    assert flow_report.vcd_scope(case("flow_activity_header.vcd")) == "tsense_ctrl_check/dut"
+    assert flow_report.vcd_scope(VCD_HEADER) == "tsense_ctrl_check/dut"
 
 
 def test_vcd_without_the_dut_fails():
-    text = case("flow_activity_header.vcd").replace("module dut", "module ring")
+    text = VCD_HEADER.replace("module dut", "module ring")
     with pytest.raises(FlowError, match="no scope named dut"):
         flow_report.vcd_scope(text)

@@ -65,8 +65,9 @@ RAIL_GUESS = 0.45
 # copy's output resistance into the rail's 3 pF, and stepped by a tenth of its current at 1 us. The
 # meter sits between the rail capacitor and the ring, so its mean is the ring's own current in each
 # window even while the rail still moves, and the first window waits 0.6 us for the rail to come
-# within a few millivolts of its level, so the ring's own rail capacitance takes no share. Both buffers take their bias line from a PMOS diode of the
-# PTAT copy's size, as pbias_ptat and pbias_flat both come from the PTAT gate line.
+# within a few millivolts of its level, so the ring's own rail capacitance takes no share. Both
+# buffers take their bias line from a PMOS diode of the PTAT copy's size, as pbias_ptat and
+# pbias_flat both come from the PTAT gate line.
 RINGS = """
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1

@@ -28,7 +28,6 @@ CONVERSION_S = 250e-6
 WINDOW = 12500
 LONG_US = 5.5
 SHORT_US = 0.8
-NOISE_BAND = (1.0, 100e6)
 TRIM = Path(__file__).with_name("typical_trim.json")
 
 
@@ -142,8 +141,13 @@ def error_trimmed(sensor, trim, temps=SPAN, window=WINDOW):
     return float(np.max(np.abs(readings_trimmed(sensor, trim, temps, window) - temps)))
 
 
+def readings_untrimmed(sensor, trim, temps=SPAN, window=WINDOW):
+    """Readings from codes with the typical trim as it is."""
+    return reading.temperature(sensor.code(temps, window=window) / window, trim)
+
+
 def error_untrimmed(sensor, trim, temps=SPAN, window=WINDOW):
-    return float(np.max(np.abs(reading.temperature(sensor.code(temps, window=window) / window, trim) - temps)))
+    return float(np.max(np.abs(readings_untrimmed(sensor, trim, temps, window) - temps)))
 
 
 def agreement(sensor, trim, transistor_ratios):
@@ -248,7 +252,7 @@ def characterise(simulator, vdd, whole=True):
     return sensor, found
 
 
-def figures(sensor, found, trim, vdd, seeded):
+def figures(sensor, found, trim, seeded):
     """The model's figures at this corner, and lines that explain them."""
     lines = []
     for temp in GRID:
@@ -296,15 +300,16 @@ def figures(sensor, found, trim, vdd, seeded):
 def save(path, sensor, found, result, trim):
     """The characterisation and the figures, for the datasheet's plots."""
     trimmed = readings_trimmed(sensor, trim) - SPAN
-    untrimmed = reading.temperature(sensor.code(SPAN) / WINDOW, trim) - SPAN
+    untrimmed = readings_untrimmed(sensor, trim) - SPAN
+    f_ptat, f_flat = sensor.frequencies(SPAN)
     record = {
         "figures": result,
         "span": SPAN.tolist(),
         "error_trimmed": [float(value) for value in trimmed],
         "error_untrimmed": [float(value) for value in untrimmed],
-        "ratio": [float(value) for value in sensor.ratio(SPAN)],
-        "f_ptat": [float(value) for value in sensor.frequencies(SPAN)[0]],
-        "f_flat": [float(value) for value in sensor.frequencies(SPAN)[1]],
+        "ratio": [float(value) for value in f_ptat / f_flat],
+        "f_ptat": [float(value) for value in f_ptat],
+        "f_flat": [float(value) for value in f_flat],
         "points": {f"{temp:g}": {name: [list(pair) for pair in found["points"][temp][name]] for name in ("ptat", "flat")}
                    for temp in GRID},
         "transistor": {f"{temp:g}": x for temp, x in found["transistor"].items()},
@@ -333,7 +338,7 @@ def main(argv):
         if not isinstance(trim.get("fit_residual_c"), (int, float)):
             raise MeasurementError(f"the trim {TRIM} has no fit residual")
         sensor, found = characterise(simulator, vdd, whole=not seeded)
-        result, lines = figures(sensor, found, trim, vdd, seeded)
+        result, lines = figures(sensor, found, trim, seeded)
         save(folder / "model.json", sensor, found, result, trim)
     except (MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

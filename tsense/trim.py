@@ -40,11 +40,12 @@ def main(argv):
         return 1
     points = []
     for temp in model.GRID:
-        frame, rings = found["frames"][temp], found["points"][temp]
+        frame = found["frames"][temp]
+        f_ptat, f_flat = sensor.frequencies(temp)
         points.append({"temp": temp, "i_ptat": frame["i_ptat"], "i_flat": frame["i_flat"],
-                       "f_ptat": float(sensor.frequencies(temp)[0]), "f_flat": float(sensor.frequencies(temp)[1]),
+                       "f_ptat": float(f_ptat), "f_flat": float(f_flat),
                        "k_ptat": float(sensor.ring_ptat.exponent(temp)), "k_flat": float(sensor.ring_flat.exponent(temp)),
-                       "x": float(sensor.ratio(temp))})
+                       "x": float(f_ptat / f_flat)})
     record = {
         "generated": "by python3 -m tsense.trim (make trim) from the model at the typical corner (block benches: "
                      "the bias generator with both rings running, and both ring instances fed from the bench), "

@@ -20,8 +20,9 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# the main job: one conversion of the whole circuit at typical, 25 C, with its reading
-reading: setup rtl
+# the main job: one conversion of the whole circuit at typical, 25 C, with its reading; the
+# configuration simulates the drawn core, converter and start-up, so their layouts are built first
+reading: setup rtl layout
 	signoff sim $(CONFIG) conversion --corner typical --at temp=25
 
 # regenerates the committed typical trim from the model at the typical corner, with the core,

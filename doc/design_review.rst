@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before any simulation, and a third time
-after the first cut was built, with two trial simulations beside it. The last table holds the faults
-that the model, the self-checking logic bench and the routed logic showed when they were built; no
-separate review read them. Each finding is kept here with its fix and the test or run that covers it.
+The plan was reviewed twice by reading and hand calculation before any simulation, a third time
+after the first cut was built, with two trial simulations beside it, and a fourth time after the built
+design's sign-off, with trial operating points of the bias generator. One table holds the faults that
+the model, the self-checking logic bench and the routed logic showed when they were built; no separate
+review read them. Each finding is kept here with its fix and the test or run that covers it.
 A case that is not covered yet stands in ``signoff/pending`` under the key given in the last column.
 
 First review
@@ -274,3 +275,88 @@ Found while building the model and the routed logic
        row stays open (note "The counters take more than the power row allows").
      - flow bench (``tsense:spec:power_logic``, ``tsense:goals:power_total_uw``)
 
+
+Fourth review: the built design and its three missed rows
+---------------------------------------------------------
+
+The landed design was read as built, its CI was rerun on a clean clone, and trial operating points of
+the bias generator were run beside it. Rows 5, 7, 9 and 10 concern the conversion logic and are built.
+Rows 1 to 4, 6 and 8 concern the bias generator, the start-up and their benches, which are not reworked
+yet, so each stands in ``signoff/pending`` under the key in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The core pair and the converter driver run plain at the edge of saturation at slow, 1.08 V,
+       -20 C (VSD near 0.34 V), so their gds/I is twice a copy's, and every copy takes the loop's
+       correction as an error. psrr_ptat_dc read 33.2 dB.
+     - high
+     - References and copies cascoded alike on one line pcas, four times wider. Not built yet.
+     - ``bias_cascodes`` and ``tsense:spec:psrr_ptat_dc``, ``tsense:spec:psrr_flat_dc``
+   * - 2
+     - The released start-up passes 7.4 nA into pg_ptat at fast, 100 C, about 1.5 C of reading at the
+       hot end, which a two-point trim does not remove.
+     - high
+     - Injection devices held below threshold once released. Not built yet.
+     - ``startup:spec:released_pull``
+   * - 3
+     - The psrr bench takes DC 3.5 us after the supply step while i_ptat still drifts, and meters the
+       ring's switching current over windows that hold no whole number of periods.
+     - medium
+     - DC from two settled states, metered at the copies' drains, with agreement checks. Not built
+       yet.
+     - ``psrr_settled_states``
+   * - 4
+     - The whole-circuit frame starts both rails at 0.5 V, so at 100 C part of the 5 us window holds
+       the flat rail settling.
+     - medium
+     - Every rail and gate line starts at its running level. Not built yet.
+     - ``frame_running_start``
+   * - 5
+     - Five registers and three clock gates ran at the ring rate for the handshake, and power_logic read
+       76.9 uW.
+     - high
+     - At the ring rate only each domain's latch-based gate and its counter's first stage, and the
+       flat request register. The request's fall returns to clk through a two-register synchroniser,
+       and a PTAT ring that is stopped at the start is found by a one-cycle probe count in the clk
+       domain.
+     - flow bench (power_logic and the power_total_uw goal); logic_bench
+   * - 6
+     - A pcas diode at lower current density than the cascodes runs the bias generator down to zero
+       once the start-up releases.
+     - high
+     - A long, narrow pcas diode at much higher density, or an rhigh drop. Not built yet.
+     - ``bias_cascodes``
+   * - 7
+     - The power table could not close, and the clk domain's registers were not counted.
+     - medium
+     - The timer ripples and sequences the set-up, and the flow's power pass gives every group,
+       the clk domain's registers included.
+     - flow bench (power_logic, power by group in the datasheet)
+   * - 8
+     - A matched released device on each OTA's diode side cancels the leakage only to the pair's
+       mismatch, and a source node on nb_tail would release the start-up early.
+     - medium
+     - Injection sources on a node of their own. Not built yet.
+     - ``startup:spec:released_pull``
+   * - 9
+     - A PTAT ring that stops after 80% of the window at fast, 100 C gives a code in the legal range
+       with no timeout.
+     - medium
+     - Each ring marks every 16th counted edge into a clk-domain mailbox, and a tick every 8 clk
+       cycles raises timeout when a ring made no mark. A stall of 1.6 us or more is always seen.
+     - logic_bench: rings stopped after 80% of the window at the fast rates, 2 us stalls of each ring
+       at two rate pairs, and a 200 ns PTAT stall that is not seen
+   * - 10
+     - The flat count runs on after the request falls until arm falls, so a 16-bit window counter
+       wraps near 65,535 and re-arms the request.
+     - medium
+     - A 17-bit window counter, and the request can rise only before the count's first rollover.
+     - logic_bench: windows 65,535 and 65,520 with the flat ring at 120 MHz

@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
-// Conversion control of tsense. An accepted start clears both ring domains, then the flat domain holds
-// a count request for window flat cycles (at least 2) and until the PTAT domain has acknowledged it, and
-// the PTAT domain counts its own cycles while the synchronised request is high. The PTAT count and the
-// window count are ripple counters, so only the synchronisers and the first counter stage run at the ring
-// rate. The end of the PTAT count returns to clk as done, and a clk-domain timer ends a conversion whose
-// ring clock has stopped with timeout, clearing both ring domains until the next start.
+// Conversion control of tsense. The flat ring's gated clock counts the window and holds the count
+// request for exactly window flat cycles, and the PTAT ring's gated clock counts while the request is
+// high, so only the two gates, the two counters' first stages and the request run at the ring rate.
+// The clk domain sequences a conversion from its rippling timer: it clears both ring domains, checks
+// with a short probe count that the PTAT ring runs, arms the flat gate, and raises done once the
+// request's fall has come back through a synchroniser. A ring that stalls or a conversion that overruns
+// ends with timeout.
 module tsense_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -19,8 +20,15 @@ module tsense_ctrl (
     output logic [16:0] code
 );
 
-    // Timer margin in clk cycles beyond window. The limit of window + 32 clk cycles ends a conversion
-    // only when the flat ring runs below 10 MHz, three times under its slowest corner.
+    // Timer values at which the set-up steps act, in clk cycles after the accepted start
+    localparam logic [16:0] STEP_PROBE   = 17'd0;
+    localparam logic [16:0] STEP_CLOSE   = 17'd1;
+    localparam logic [16:0] STEP_CHECK   = 17'd2;
+    localparam logic [16:0] STEP_RELEASE = 17'd3;
+    localparam logic [16:0] STEP_ARM     = 17'd4;
+
+    // The timer ends a conversion window + 36 clk cycles after the accepted start, which only a flat
+    // ring below 10 MHz reaches before the stall watch.
     localparam int TIMEOUT_MARGIN = 32;
 
     logic [15:0] window_length;
@@ -39,249 +47,216 @@ module tsense_ctrl (
         end
     end
 
-    // clk domain: sequencer
-    typedef enum logic [1:0] {IDLE, CLEAR, SETTLE, RUN} state_t;
-
-    state_t      state;
-    logic        ring_clear;
-    logic        arm;
-    logic [16:0] timer;
-    logic        timer_expired;
-    logic        finished_meta, finished_sync;
-    logic        ptat_finished;
-    logic        ack_late;
-    logic        ptat_late;
-    logic        conversion_late;
-
-    assign conversion_late = ack_late || ptat_late;
+    // clk domain: request fall synchroniser
+    logic finished;
+    logic finished_meta, finished_sync;
 
     always_ff @(posedge clk or negedge reset_done) begin
         if (!reset_done) begin
             finished_meta <= 1'b0;
             finished_sync <= 1'b0;
         end else begin
-            finished_meta <= ptat_finished;
+            finished_meta <= finished;
             finished_sync <= finished_meta;
         end
     end
 
+    // clk domain: timer
+    // It counts clk cycles from the accepted start and is held clear while idle. It sequences the
+    // set-up steps, ends an overrun conversion and ticks the stall watch every 8 cycles.
+    logic [16:0] timer;
+    logic        timer_expired;
+
+    ripple_counter #(.WIDTH(17)) timer_counter (
+        .clock (clk),
+        .enable(1'b1),
+        .clear (!busy),
+        .count (timer)
+    );
+
+    assign timer_expired = timer >= {1'b0, window_length} + 17'(STEP_ARM) + 17'(TIMEOUT_MARGIN);
+
+    // clk domain: stall watch
+    // Each ring copies phase into its mark on every 16th counted edge, and phase flips every 8 clk
+    // cycles, so a mark that differs from phase at a tick means that the ring made no such edge in the
+    // last 0.8 us. The first tick after the start only flips phase, so each ring has until the second
+    // tick, 1.1 us after arm, to make its first mark.
+    logic phase;
+    logic stalled;
+    logic ptat_mark, flat_mark;
+
+    always_ff @(negedge timer[2] or negedge busy) begin
+        if (!busy) begin
+            phase   <= 1'b0;
+            stalled <= 1'b0;
+        end else begin
+            stalled <= (ptat_mark != phase) || (flat_mark != phase);
+            phase   <= !phase;
+        end
+    end
+
+    // clk domain: sequencer
+    logic [16:0] ptat_count;
+    logic        arm;
+    logic        probe;
+    logic        alive;
+    logic        flat_clear;
+    logic        ptat_clear;
+
     always_ff @(posedge clk or negedge reset_done) begin
         if (!reset_done) begin
-            state      <= IDLE;
-            ring_clear <= 1'b1;
-            arm        <= 1'b0;
             busy       <= 1'b0;
             done       <= 1'b0;
             timeout    <= 1'b0;
+            arm        <= 1'b0;
+            probe      <= 1'b0;
+            alive      <= 1'b0;
+            flat_clear <= 1'b1;
+            ptat_clear <= 1'b1;
+        end else if (!busy) begin
+            if (start) begin
+                busy       <= 1'b1;
+                done       <= 1'b0;
+                timeout    <= 1'b0;
+                flat_clear <= 1'b1;
+                ptat_clear <= 1'b1;
+            end
+        end else if (arm) begin
+            if (finished_sync) begin
+                arm <= 1'b0;
+            end else if (timer_expired || stalled) begin
+                busy       <= 1'b0;
+                done       <= 1'b1;
+                timeout    <= 1'b1;
+                arm        <= 1'b0;
+                flat_clear <= 1'b1;
+                ptat_clear <= 1'b1;
+            end
         end else begin
-            case (state)
-                IDLE: begin
-                    if (start) begin
-                        state      <= CLEAR;
-                        ring_clear <= 1'b1;
-                        busy       <= 1'b1;
-                        done       <= 1'b0;
-                        timeout    <= 1'b0;
-                    end
+            case (timer)
+                // The PTAT gate opens for one clk cycle, so a running ring leaves a count.
+                STEP_PROBE: begin
+                    flat_clear <= 1'b0;
+                    ptat_clear <= 1'b0;
+                    probe      <= 1'b1;
                 end
 
-                // Release the ring domains one cycle before arm rises, while every flop there holds 0.
-                CLEAR: begin
-                    state      <= SETTLE;
-                    ring_clear <= 1'b0;
+                STEP_CLOSE: probe <= 1'b0;
+
+                // The probe count has stood still since the gate closed, a ring period after the last
+                // step. The clear that follows reaches the counter after alive has sampled it.
+                STEP_CHECK: begin
+                    alive      <= |ptat_count[4:0];
+                    ptat_clear <= 1'b1;
                 end
 
-                SETTLE: begin
-                    state <= RUN;
-                    arm   <= 1'b1;
-                end
+                STEP_RELEASE: ptat_clear <= 1'b0;
 
-                RUN: begin
-                    // ack_late and ptat_late settled long before the PTAT count finished, so they need no
-                    // synchroniser.
-                    if (finished_sync) begin
-                        state      <= IDLE;
-                        arm        <= 1'b0;
-                        ring_clear <= conversion_late;
-                        busy       <= 1'b0;
-                        done       <= 1'b1;
-                        timeout    <= conversion_late;
-                    end else if (timer_expired) begin
-                        state      <= IDLE;
-                        arm        <= 1'b0;
-                        ring_clear <= 1'b1;
+                STEP_ARM: begin
+                    if (alive) begin
+                        arm <= 1'b1;
+                    end else begin
                         busy       <= 1'b0;
                         done       <= 1'b1;
                         timeout    <= 1'b1;
+                        flat_clear <= 1'b1;
+                        ptat_clear <= 1'b1;
                     end
                 end
 
-                default: state <= IDLE;
+                // One clk cycle after arm fell, the flat gate has closed and both counts have settled.
+                default: begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                end
             endcase
         end
     end
 
-    // clk domain: overrun timer
-    // The timer ripples like the ring counters to save clock power. It is cleared with the ring domains
-    // and counts while armed, and its comparison is sampled one clk cycle after it last moved.
-    ripple_counter #(.WIDTH(17)) timer_counter (
-        .clock (clk),
+    // flat domain: window count and request
+    logic        flat_gated;
+    logic [16:0] window_count;
+
+    clock_gate flat_gate (
+        .clock (clk_flat),
         .enable(arm),
-        .clear (ring_clear),
-        .count (timer)
+        .gated (flat_gated)
     );
 
-    assign timer_expired = timer >= {1'b0, window_length} + TIMEOUT_MARGIN;
-
-    // flat domain: request and window count
-    logic        ptat_alive;
-    logic        arm_flat;
-    logic        ack_flat;
-    logic        request;
-    logic        request_started;
-    logic [15:0] window_count;
-    logic        ptat_enable;
-
-    // arm_flat matters only until the request rises and ack_flat only until it is set, so each stops
-    // its own clock there, which saves two registers at the ring rate.
-    logic arm_clock, ack_clock;
-
-    clock_gate arm_gate (
-        .clock (clk_flat),
-        .enable(!request_started),
-        .gated (arm_clock)
-    );
-
-    clock_gate ack_gate (
-        .clock (clk_flat),
-        .enable(!ack_flat),
-        .gated (ack_clock)
-    );
-
-    always_ff @(posedge arm_clock or posedge ring_clear) begin
-        if (ring_clear)
-            arm_flat <= 1'b0;
-        else
-            arm_flat <= arm;
-    end
-
-    always_ff @(posedge ack_clock or posedge ring_clear) begin
-        if (ring_clear)
-            ack_flat <= 1'b0;
-        else
-            ack_flat <= ptat_enable;
-    end
-
-    // Window end. The ripple of the upper count bits can take most of a flat cycle, so they are
-    // sampled on the falling edge of window_count[0], two flat cycles after they last moved, and the
-    // samples describe the count's next even and odd values. Only window_count[0] is read at the
-    // ring rate.
-    logic [16:0] window_last;
-    logic [16:0] next_even;
-    logic        even_reached, odd_reached;
-    logic        window_reached;
-
-    assign window_last = {1'b0, window_length} - 17'd1;
-    assign next_even   = {window_count[15:1] + 16'd1, 1'b0};
-
-    always_ff @(negedge window_count[0] or posedge ring_clear) begin
-        if (ring_clear) begin
-            even_reached <= 1'b0;
-            odd_reached  <= 1'b0;
-        end else begin
-            even_reached <= next_even >= window_last;
-            odd_reached  <= next_even + 17'd1 >= window_last;
-        end
-    end
-
-    // Before the first sample the count is 0 or 1, and window_last is at least 1, so the cleared
-    // registers are right except for an odd count with window_last of 1, which is ORed in.
-    assign window_reached = window_count[0] ? (odd_reached || window_last == 17'd1) : even_reached;
-
-    // The request falls after exactly window_length cycles when the acknowledge came in time, and
-    // later otherwise.
-    always_ff @(posedge clk_flat or posedge ring_clear) begin
-        if (ring_clear)
-            request <= 1'b0;
-        else if (!request)
-            request <= arm_flat && !request_started;
-        else
-            request <= !(ack_flat && window_reached);
-    end
-
-    // A PTAT ring with no edge between the clear and the rise of the request started inside the window,
-    // so its count is short and the conversion ends with timeout. The clear ends at least one clk cycle
-    // before the request, so a running ring has set ptat_alive by then. ptat_alive can change as the
-    // request rises only when the ring starts at that moment, and either value is then right to one count.
-    always_ff @(posedge request or posedge ring_clear) begin
-        if (ring_clear) begin
-            request_started <= 1'b0;
-            ptat_late       <= 1'b0;
-        end else begin
-            request_started <= 1'b1;
-            ptat_late       <= !ptat_alive;
-        end
-    end
-
-    // A PTAT ring that starts only after the window count passed 16 would give a short count, so the
-    // conversion then ends with timeout. A running ring acknowledges within about 7 flat cycles.
-    always_ff @(negedge window_count[3] or posedge ring_clear) begin
-        if (ring_clear)
-            ack_late <= 1'b0;
-        else
-            ack_late <= ack_late || !ack_flat;
-    end
-
-    ripple_counter #(.WIDTH(16)) window_counter (
-        .clock (clk_flat),
-        .enable(request),
-        .clear (ring_clear),
+    ripple_counter #(.WIDTH(17)) window_counter (
+        .clock (flat_gated),
+        .enable(1'b1),
+        .clear (flat_clear),
         .count (window_count)
     );
 
-    // PTAT domain: request synchroniser and count
-    logic        request_meta;
-    logic [16:0] ptat_count;
+    // Window end. Only the low four count bits are compared at the ring rate. The upper bits ripple
+    // for up to a whole flat cycle after count[3] falls, so they are compared just before they move,
+    // on that edge, against the window's upper bits less one. rolled marks the first such edge, and
+    // before it the upper bits are zero. The 17-bit count never wraps, so the request never re-arms.
+    logic [12:0] window_high_last;
+    logic        rolled;
+    logic        high_reached;
+    logic        high_match;
+    logic        window_end;
+    logic        window_first;
+    logic        request;
 
-    always_ff @(posedge clk_ptat or posedge ring_clear) begin
-        if (ring_clear) begin
-            request_meta <= 1'b0;
-            ptat_enable  <= 1'b0;
+    assign window_high_last = {1'b0, window_length[15:4]} - 13'd1;
+
+    always_ff @(negedge window_count[3] or posedge flat_clear) begin
+        if (flat_clear) begin
+            rolled       <= 1'b0;
+            high_reached <= 1'b0;
+            flat_mark    <= 1'b0;
         end else begin
-            request_meta <= request;
-            ptat_enable  <= request_meta;
+            rolled       <= 1'b1;
+            high_reached <= window_count[16:4] == window_high_last;
+            flat_mark    <= phase;
         end
     end
 
-    // ptat_alive stops its own clock once set, so it draws no power at the ring rate after the
-    // ring's first edge.
-    logic alive_clock;
+    assign high_match   = rolled ? high_reached : (window_length[15:4] == 12'd0);
+    assign window_end   = high_match && (window_count[3:0] == window_length[3:0]);
+    assign window_first = !rolled && (window_count[3:0] == 4'd0);
 
-    clock_gate alive_gate (
-        .clock (clk_ptat),
-        .enable(!ptat_alive),
-        .gated (alive_clock)
-    );
-
-    always_ff @(posedge alive_clock or posedge ring_clear) begin
-        if (ring_clear)
-            ptat_alive <= 1'b0;
+    // The request rises on the first gated flat edge and falls on the edge at which the count reaches
+    // window, so it is high for exactly window flat cycles.
+    always_ff @(posedge flat_gated or posedge flat_clear) begin
+        if (flat_clear)
+            request <= 1'b0;
         else
-            ptat_alive <= 1'b1;
+            request <= (request || window_first) && !window_end;
     end
 
-    ripple_counter #(.WIDTH(17)) ptat_counter (
+    always_ff @(negedge request or posedge flat_clear) begin
+        if (flat_clear)
+            finished <= 1'b0;
+        else
+            finished <= 1'b1;
+    end
+
+    // PTAT domain: count
+    logic ptat_gated;
+
+    clock_gate ptat_gate (
         .clock (clk_ptat),
-        .enable(ptat_enable),
-        .clear (ring_clear),
+        .enable(request || probe),
+        .gated (ptat_gated)
+    );
+
+    ripple_counter #(.WIDTH(17)) ptat_counter (
+        .clock (ptat_gated),
+        .enable(1'b1),
+        .clear (ptat_clear),
         .count (ptat_count)
     );
 
-    always_ff @(negedge ptat_enable or posedge ring_clear) begin
-        if (ring_clear)
-            ptat_finished <= 1'b0;
+    always_ff @(negedge ptat_count[3] or posedge ptat_clear) begin
+        if (ptat_clear)
+            ptat_mark <= 1'b0;
         else
-            ptat_finished <= 1'b1;
+            ptat_mark <= phase;
     end
 
     assign code = ptat_count;

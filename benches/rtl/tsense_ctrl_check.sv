@@ -59,20 +59,29 @@ module tsense_ctrl_check;
     localparam int  CODE_LIMIT = 1 << 17;
     localparam int  EDGE_LIMIT = 1 << 18;
     localparam int  TIMER_MARGIN = 32;
-    localparam int  ACK_LIMIT = 16;
-    localparam int  WATCHDOG_CYCLES = 2000000;
+    localparam int  WATCHDOG_CYCLES = 4000000;
     localparam int  RANDOM_CONVERSIONS = 48;
 
-    // ring frequencies in MHz at the corners, and at 25 C typical
+    // Sequence of the clk domain, in clk cycles after the accepted start: the PTAT gate's probe is open
+    // from cycle 1 to cycle 2, and arm rises at cycle 5.
+    localparam int  PROBE_CYCLE = 1;
+    localparam int  ARM_CYCLES = 5;
+    localparam int  END_CYCLES = 4;
+
+    // A stall of this length or more inside the window must end the conversion with timeout.
+    localparam real STALL_SEEN = 1600.0;
+
+    // ring frequencies in MHz at the corners, at 25 C typical, and the fastest ring allowed anywhere
     localparam real PTAT_SLOW = 42.6;
     localparam real PTAT_FAST = 114.1;
     localparam real FLAT_SLOW = 45.7;
     localparam real FLAT_FAST = 95.4;
     localparam real PTAT_TYPICAL = 66.3;
     localparam real FLAT_TYPICAL = 63.1;
+    localparam real RING_LIMIT = 120.0;
 
-    // The request must rise within this time of the first flat edge after the accepted start.
-    localparam real REQUEST_LATENCY = 5 * CLK_PERIOD;
+    // Edges closer than this to a clk edge may fall on either side of it.
+    localparam real TIE = 0.0005;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -225,59 +234,61 @@ module tsense_ctrl_check;
     endtask
 
     function automatic int wait_limit(input logic [15:0] length);
-        return effective(length) + TIMER_MARGIN + 100;
+        return effective(length) + ARM_CYCLES + TIMER_MARGIN + 100;
     endfunction
 
-    // Reference model of the count. A request that rises at flat edge r is acknowledged at the first flat
-    // edge after the second PTAT edge that follows it, and falls at the first flat edge that is both at
-    // least window cycles after r and after that acknowledge. code is the number of PTAT edges after the
-    // rise up to and including the fall. We try every flat edge within REQUEST_LATENCY of the accepted start
-    // as r, and code must equal the count of one of them. A request that comes before the first recorded
-    // PTAT edge, or that is acknowledged after flat count 16, gives no valid code.
+    // Latest done of a conversion with both rings running: the set-up, one flat cycle to the request,
+    // the window, and the synchroniser and settling cycles after it.
+    function automatic int latency_limit(input int length);
+        return ARM_CYCLES + $rtoi($ceil((length + 1) * 1000.0 / flat_mhz / CLK_PERIOD)) + END_CYCLES;
+    endfunction
+
+    // Reference model of the count. arm rises ARM_CYCLES clk cycles after the accepted start, and the
+    // request rises at the first flat edge after it (either of two when that edge falls on arm's own clk
+    // edge) and falls window flat edges later. code is the number of PTAT edges between the two. The
+    // PTAT ring must have had an edge while the probe was open, or the conversion ends with timeout.
     int model_low;
     int model_high;
     int model_requests;
+    bit model_alive;
 
     function automatic bit model_matches(input int length, input int seen);
-        int  first;
+        real arm_time, probe_open, probe_close;
         bit  matched;
+        arm_time = accepted + ARM_CYCLES * CLK_PERIOD;
+        probe_open = accepted + PROBE_CYCLE * CLK_PERIOD;
+        probe_close = probe_open + CLK_PERIOD;
         model_low = CODE_LIMIT;
         model_high = -1;
         model_requests = 0;
         matched = 1'b0;
-        first = -1;
+
+        model_alive = 1'b0;
+        for (int edge_index = 0; edge_index < ptat_edges; edge_index++)
+            if (ptat_times[edge_index] > probe_open && ptat_times[edge_index] < probe_close)
+                model_alive = 1'b1;
+
         for (int rise = 0; rise < flat_edges; rise++) begin
-            int preceding, acknowledge, fall, count;
-            if (flat_times[rise] <= accepted)
+            int fall, count;
+            if (flat_times[rise] < arm_time - TIE)
                 continue;
-            if (first < 0)
-                first = rise;
-            if (flat_times[rise] > flat_times[first] + REQUEST_LATENCY)
+            if (model_requests > 0 && flat_times[rise - 1] > arm_time + TIE)
                 break;
-            preceding = ptat_before[rise];
-            if (preceding == 0)
-                continue;
-            if (preceding + 1 >= ptat_edges)
-                break;
-            acknowledge = rise + 1;
-            while (acknowledge < flat_edges && flat_times[acknowledge] < ptat_times[preceding + 1])
-                acknowledge++;
-            fall = (rise + length > acknowledge + 1) ? rise + length : acknowledge + 1;
+            fall = rise + length;
             if (fall >= flat_edges || flat_times[fall] >= finished)
                 break;
-            if (acknowledge > rise + ACK_LIMIT)
-                continue;
-            count = ptat_before[fall] - preceding;
+            count = ptat_before[fall] - ptat_before[rise];
             model_requests++;
             if (count < model_low) model_low = count;
             if (count > model_high) model_high = count;
             if (count == seen) matched = 1'b1;
         end
-        return matched && !record_full;
+        return matched && model_alive && !record_full;
     endfunction
 
     // One conversion with both rings running, checked against the model and against window*X.
-    task automatic convert_and_check(input string name, input logic [15:0] length, input bit restart_while_busy);
+    task automatic convert_and_check(input string name, input logic [15:0] length, input bit restart_while_busy,
+                                     input int tolerance = 0);
         int     length_used;
         int     seen;
         real    ideal;
@@ -297,12 +308,14 @@ module tsense_ctrl_check;
 
         seen = int'(code);
         ended_ok = done === 1'b1 && timeout === 1'b0 && busy === 1'b0 && outputs_known()
-                   && latency <= $ceil((length_used + ACK_LIMIT) * 1000.0 / flat_mhz / CLK_PERIOD) + 10;
-        matched = model_matches(length_used, seen);
+                   && latency <= latency_limit(length_used);
+        matched = model_matches(length_used, seen)
+                  || (tolerance > 0 && model_requests > 0 && model_alive && !record_full
+                      && seen >= model_low - tolerance && seen <= model_high + tolerance);
 
-        // Past flat count 16 the request lasts exactly window cycles, so code is within one of window*X.
+        // The request lasts exactly window flat cycles, so code is within one of window*X.
         ideal = length_used * ptat_mhz / flat_mhz;
-        near_ideal = length_used <= ACK_LIMIT || (seen >= ideal - 1.0 && seen <= ideal + 1.0);
+        near_ideal = seen >= ideal - 1.0 && seen <= ideal + 1.0;
 
         repeat (4) @(negedge clk);
         held = done === 1'b1 && busy === 1'b0 && int'(code) == seen;
@@ -317,12 +330,12 @@ module tsense_ctrl_check;
         check(name, accepted_ok && ended_ok && matched && near_ideal && held, detail);
     endtask
 
-    // A conversion that must end with timeout, within the timer limit.
+    // A conversion that must end with timeout, by the stall watch or at the latest by the timer.
     task automatic check_timeout(input string name, input logic [15:0] length);
         int    limit;
         bit    ended_ok;
-        limit = effective(length) + TIMER_MARGIN;
-        ended_ok = done === 1'b1 && timeout === 1'b1 && busy === 1'b0 && latency >= limit && latency <= limit + 10;
+        limit = effective(length) + ARM_CYCLES + TIMER_MARGIN;
+        ended_ok = done === 1'b1 && timeout === 1'b1 && busy === 1'b0 && outputs_known() && latency <= limit + 2;
         check(name, ended_ok, $sformatf("window=%0d done=%b timeout=%b busy=%b latency=%0d clk, limit %0d clk",
                                         length, done, timeout, busy, latency, limit));
     endtask
@@ -342,8 +355,9 @@ module tsense_ctrl_check;
         check_timeout(name, length);
     endtask
 
-    // A ring that starts delay ns after the accepted start. The PTAT ring must give a valid code or timeout,
-    // and a late flat ring only delays the window.
+    // A ring that starts delay ns after the accepted start. A PTAT ring that missed the probe must end
+    // the conversion with timeout, and one that made it must give the model's code. A late flat ring
+    // only delays the window.
     task automatic late_ring(input string name, input bit late_ptat, input real delay, input logic [15:0] length);
         int    seen;
         bit    matched, ended_ok;
@@ -365,12 +379,71 @@ module tsense_ctrl_check;
         ended_ok = done === 1'b1 && busy === 1'b0 && outputs_known();
         detail = $sformatf("delay=%.1f ns window=%0d code=%0d model=%0d..%0d over %0d requests done=%b timeout=%b busy=%b latency=%0d clk",
                            delay, length, seen, model_low, model_high, model_requests, done, timeout, busy, latency);
-        if (late_ptat)
-            check(name, ended_ok && (timeout === 1'b1 || matched), detail);
+        if (late_ptat && !model_alive)
+            check(name, ended_ok && timeout === 1'b1, {detail, " missed the probe"});
+        else if (late_ptat)
+            check(name, ended_ok && timeout === 1'b0 && matched, detail);
         else
             check(name, ended_ok && timeout === 1'b0 && matched, detail);
         set_rings(ptat_mhz, flat_mhz);
     endtask
+
+    // Rings restarted with set phases, for sweeps of the edge alignment
+    task automatic set_ring_phases(input real ptat_frequency, input real flat_frequency, input real ptat_delay,
+                                   input real flat_delay);
+        ptat_mhz = ptat_frequency;
+        flat_mhz = flat_frequency;
+        @(negedge clk);
+        fork
+            ptat_ring.run(ptat_mhz, ptat_delay);
+            flat_ring.run(flat_mhz, flat_delay);
+        join
+        repeat (2) @(posedge clk);
+    endtask
+
+    // A ring that stops for stall_ns, stall_after clk cycles into the conversion, and runs on after it
+    task automatic stalled_ring(input string name, input bit stall_ptat, input int stall_after, input real stall_ns,
+                                input logic [15:0] length);
+        window = length;
+        begin_record();
+        pulse_start();
+        repeat (stall_after) @(negedge clk);
+        if (stall_ptat) ptat_ring.stop(); else flat_ring.stop();
+        #(stall_ns);
+        if (stall_ptat) ptat_ring.run(ptat_mhz, 0.0); else flat_ring.run(flat_mhz, 0.0);
+        wait_done(wait_limit(length), 1'b0);
+        check_timeout(name, length);
+        set_rings(ptat_mhz, flat_mhz);
+    endtask
+
+    // A PTAT stall shorter than the stall watch can see. The count then stays exact for the edges that
+    // came, so it matches the model and falls short of window*X.
+    task automatic unseen_stall(input string name, input int stall_after, input real stall_ns, input logic [15:0] length);
+        int    seen;
+        real   ideal;
+        bit    matched, ended_ok;
+        window = length;
+        begin_record();
+        pulse_start();
+        repeat (stall_after) @(negedge clk);
+        ptat_ring.stop();
+        #(stall_ns);
+        ptat_ring.run(ptat_mhz, 0.0);
+        wait_done(wait_limit(length), 1'b0);
+        seen = int'(code);
+        matched = model_matches(effective(length), seen);
+        ideal = effective(length) * ptat_mhz / flat_mhz;
+        ended_ok = done === 1'b1 && timeout === 1'b0 && busy === 1'b0 && outputs_known();
+        check(name, ended_ok && matched && seen < ideal - 1.0,
+              $sformatf("stall=%.0f ns window=%0d code=%0d model=%0d..%0d ideal=%.2f done=%b timeout=%b busy=%b",
+                        stall_ns, length, seen, model_low, model_high, ideal, done, timeout, busy));
+        set_rings(ptat_mhz, flat_mhz);
+    endtask
+
+    // clk cycles after the accepted start at which a fraction of the window has passed
+    function automatic int window_cycles(input real fraction, input int length);
+        return ARM_CYCLES + $rtoi(fraction * length * 1000.0 / flat_mhz / CLK_PERIOD);
+    endfunction
 
     task automatic check_idle(input string name);
         check(name, outputs_known() && busy === 1'b0 && done === 1'b0 && timeout === 1'b0,
@@ -522,7 +595,40 @@ module tsense_ctrl_check;
         set_rings(PTAT_TYPICAL, FLAT_TYPICAL);
         convert_and_check("both_restarted", 16'd12500, 1'b0);
 
-        // late rings, stepped over the request, the acknowledge and flat count 16
+        // rings that stop after 80% of the window at the fast corner
+        set_rings(PTAT_FAST, FLAT_FAST);
+        stopped_ring("ptat_stopped_late_in_window", 1'b1, window_cycles(0.8, 1000), 16'd1000);
+        set_rings(PTAT_FAST, FLAT_FAST);
+        stopped_ring("flat_stopped_late_in_window", 1'b0, window_cycles(0.8, 1000), 16'd1000);
+
+        // 2 us stalls inside the window, and a PTAT stall too short to be seen
+        set_rings(PTAT_TYPICAL, FLAT_TYPICAL);
+        stalled_ring("ptat_stall_2us", 1'b1, window_cycles(0.4, 1000), 2000.0, 16'd1000);
+        stalled_ring("flat_stall_2us", 1'b0, window_cycles(0.4, 1000), 2000.0, 16'd1000);
+        set_rings(PTAT_FAST, FLAT_SLOW);
+        stalled_ring("ptat_stall_2us_fast", 1'b1, window_cycles(0.5, 1000), 2000.0, 16'd1000);
+        set_rings(PTAT_SLOW, FLAT_FAST);
+        stalled_ring("flat_stall_2us_fast", 1'b0, window_cycles(0.5, 1000), 2000.0, 16'd1000);
+        set_rings(PTAT_TYPICAL, FLAT_TYPICAL);
+        unseen_stall("ptat_stall_200ns_unseen", window_cycles(0.5, 1000), 200.0, 16'd1000);
+        convert_and_check("after_stalls", 16'd1000, 1'b0);
+
+        // the longest windows at the fastest flat rate, where the flat count runs on past 65,535
+        set_rings(PTAT_FAST, RING_LIMIT);
+        convert_and_check("fastest_flat_window_65535", 16'd65535, 1'b0);
+        convert_and_check("fastest_flat_window_65520", 16'd65520, 1'b0);
+
+        // the request's edges swept across one PTAT period, at the slow and the fast corner rates
+        for (int step = 0; step < 32; step++) begin
+            set_ring_phases(PTAT_SLOW, FLAT_SLOW, 3.0 + step * 1000.0 / PTAT_SLOW / 32.0, 3.0);
+            convert_and_check($sformatf("request_sweep_slow_%0d", step), 16'd40, 1'b0, 1);
+        end
+        for (int step = 0; step < 32; step++) begin
+            set_ring_phases(PTAT_FAST, FLAT_FAST, 3.0 + step * 1000.0 / PTAT_FAST / 32.0, 3.0);
+            convert_and_check($sformatf("request_sweep_fast_%0d", step), 16'd40, 1'b0, 1);
+        end
+
+        // late rings, stepped over the probe, arm and the request
         set_rings(PTAT_FAST, FLAT_SLOW);
         for (int step = 0; step < 40; step++)
             late_ring($sformatf("ptat_late_fast_%0d", step), 1'b1, 20.0 * step + uniform(0.0, 20.0), 16'd40);

@@ -91,7 +91,7 @@ module tsense_ctrl_tb;
               && $itor(code) >= ideal - 1.0 && $itor(code) <= ideal + 1.0, detail);
     endtask
 
-    // Windows below 2 count as 2, and the request is held until the PTAT domain acknowledges it.
+    // Windows below 2 count as 2.
     task automatic check_short(input string name, input logic [15:0] length);
         int cycles;
         convert(length, cycles);

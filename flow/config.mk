@@ -9,6 +9,9 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/tsense_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The clock gates become the kit's integrated gate cell
+export VERILOG_DEFINES = -D TSENSE_KIT_CELLS
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export TSENSE_SDC = $(SDC_FILE)
 
@@ -21,23 +24,21 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# floorplan
+# floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
+# The clock ports keep no input buffer. The other ports are buffered as usual.
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/clock_ports.tcl
 
 # Decap cells are left out of the fill, which keeps detailed routing clean on this kit.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # clock tree
-# Liberty's fanout limit of 8 binds the clock tree too, so leaves are clustered by 8 and the
-# root is buffered along its length.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# Each ring clock reaches only four registers, so the smallest buffer drives the tree and keeps
-# its ring-rate power low.
-export CTS_BUF_LIST = sg13g2_buf_1
+# No clock is declared while the tree is built, so CTS builds none (it warns CTS-0083). clk drives the
+# control gate, the synchroniser and the timer's first stage, the control gate its ten registers, and
+# each ring clock its gate cell, all directly.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

@@ -1,10 +1,6 @@
 current_design tsense_ctrl
 
-# system clock
-create_clock -name clk -period 100 [get_ports clk]
-set clk_clocks {clk}
-
-# register lookup
+# register and clock gate lookup
 proc register {pattern} {
   set cells [get_cells -quiet $pattern -filter "ref_name=~sg13g2_*df*"]
   if {[llength $cells] != 1} {
@@ -15,6 +11,14 @@ proc register {pattern} {
 
 proc register_pin {pattern pin} {
   return [get_pins -of_objects [register $pattern] -filter "name==$pin"]
+}
+
+proc gate_pin {pattern pin} {
+  set cells [get_cells -quiet $pattern -filter "ref_name=~sg13g2_lgcp*"]
+  if {[llength $cells] != 1} {
+    error "$pattern matches [llength $cells] clock gates"
+  }
+  return [get_pins -of_objects $cells -filter "name==$pin"]
 }
 
 # register clock pins that a register output reaches through buffers and inverters
@@ -53,71 +57,114 @@ proc ripple_clocks {counter name master width} {
   return $clocks
 }
 
+# Registers that share a ripple stage's clock. They are clocked by the falling edge of one count bit
+# like the next stage, so they get a divide-by-2 clock of their own on the pins that the bit reaches.
+proc stage_clock {name counter stage master} {
+  set next [register_pin "${counter}.count\[[expr {$stage + 1}]\]*" CLK]
+  set sinks [lsearch -all -inline -not [clock_sinks "${counter}.count\[$stage\]*"] $next]
+  if {![llength $sinks]} {
+    error "${counter}.count\[$stage\] clocks only the next stage"
+  }
+  create_generated_clock -name $name -master_clock $master -divide_by 2 \
+    -source [register_pin "${counter}.count\[$stage\]*" CLK] $sinks
+  return $name
+}
+
 # Clocks from register outputs
 # Every later stage of a ripple counter is clocked by the inverted output of the stage before, and
-# a few registers are clocked by a data edge. Each such clock is declared on the clock pins that it
-# reaches, with the driving register's clock pin as source, so the inverter in between stays a data
-# cell (it also feeds the driving stage's toggle input). The tree builder would buffer these
-# one-sink nets and stops with CTS-0114 where two of them share a net, so they are declared only
-# once the tree is built.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  # Ring clocks. They are declared only after the tree is built as well, because each reaches a
-  # handful of registers that the port can drive directly, and a tree's buffers at the ring rate
-  # took about 9 uW.
+# a few registers are clocked by a count bit or by the request's fall. Each such clock is declared on
+# the clock pins that it reaches, with the driving register's clock pin as source, so the inverter in
+# between stays a data cell (it also feeds the driving stage's toggle input). The tree builder would
+# buffer these one-sink nets and stops with CTS-0114 where two of them share a net, so they are
+# declared only once the tree is built.
+set late_clocks [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+
+if {$late_clocks} {
+  # System clock. It is declared late too, because clk drives only the control gate, the synchroniser
+  # and the timer's first stage, and the control gate its ten registers, which need no tree at 10 MHz.
+  create_clock -name clk -period 100 [get_ports clk]
+  set clk_clocks {clk}
+
+  # Ring clocks. They are declared only after the tree is built as well, because each port drives just
+  # its gate's latch and AND cell, and a tree's buffers would run at the ring rate.
   create_clock -name clk_ptat -period 7.5 [get_ports clk_ptat]
   create_clock -name clk_flat -period 7.5 [get_ports clk_flat]
   set ptat_clocks {clk_ptat}
   set flat_clocks {clk_flat}
 
   lappend ptat_clocks {*}[ripple_clocks ptat_counter ptat_stage clk_ptat 17]
-  lappend flat_clocks {*}[ripple_clocks window_counter window_stage clk_flat 16]
-
-  # The window-end registers sample the upper count bits on the falling edge of window_count[0],
-  # like the second window stage.
-  set stage_sink [register_pin {window_counter.count[1]*} CLK]
-  set end_sinks [lsearch -all -inline -not [clock_sinks {window_counter.count[0]*}] $stage_sink]
-  create_generated_clock -name window_end -master_clock clk_flat -divide_by 2 \
-    -source [register_pin {window_counter.count[0]*} CLK] $end_sinks
-  lappend flat_clocks window_end
+  lappend flat_clocks {*}[ripple_clocks window_counter window_stage clk_flat 17]
   lappend clk_clocks {*}[ripple_clocks timer_counter timer_stage clk 17]
 
-  # ack_late samples on the falling edge of window_count[3], like the fifth window stage.
-  set stage_sink [register_pin {window_counter.count[4]*} CLK]
-  set ack_sinks [lsearch -all -inline -not [clock_sinks {window_counter.count[3]*}] $stage_sink]
-  create_generated_clock -name window_ack -master_clock window_stage_3 -divide_by 2 \
-    -source [register_pin {window_counter.count[3]*} CLK] $ack_sinks
-  lappend flat_clocks window_ack
+  # rolled, high_reached and flat_mark on the fall of window_count[3]
+  lappend flat_clocks [stage_clock window_high window_counter 3 window_stage_3]
 
-  # The registers clocked by request or by ptat_enable change at most once a conversion, on a
-  # ring edge, so a divide-by-1 clock times their outputs from that edge.
-  create_generated_clock -name request_edge -master_clock clk_flat -divide_by 1 \
+  # ptat_mark on the fall of ptat_count[3]
+  lappend ptat_clocks [stage_clock ptat_tick ptat_counter 3 ptat_stage_3]
+
+  # phase and stalled on the fall of timer[2]
+  lappend clk_clocks [stage_clock stall_tick timer_counter 2 timer_stage_2]
+
+  # finished changes at most once a conversion, on the flat edge that ends the request, so a
+  # divide-by-1 clock times its output from that edge.
+  create_generated_clock -name request_fall -master_clock clk_flat -divide_by 1 \
     -source [register_pin {request$*} CLK] [clock_sinks {request$*}]
-  lappend flat_clocks request_edge
-  create_generated_clock -name ptat_stop -master_clock clk_ptat -divide_by 1 \
-    -source [register_pin {ptat_enable*} CLK] [clock_sinks {ptat_enable*}]
-  lappend ptat_clocks ptat_stop
-
-  # ack_late takes ack_flat on the window_ack edge that the same flat edge started, about four
-  # ripple stages after ack_flat moved, so the setup check is against that flat edge.
-  set_multicycle_path 0 -setup -start -from [register {ack_flat*}] \
-    -to [register_pin {ack_late*} D]
+  lappend flat_clocks request_fall
 }
 
-# The three domains meet only at synchronisers and at counts that are read once their domain has
-# stopped.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_clock_groups -name ring_domains -asynchronous \
-    -group $ptat_clocks -group $flat_clocks -group $clk_clocks
+# Domain crossings
+# Each crossing between the clk, PTAT and flat domains is declared on its own nets, and the timing
+# script counts the paths left between the domains, which must be none.
+if {$late_clocks} {
+  # arm reaches the flat gate's latch at any ring phase. The latch passes it only while clk_flat is
+  # low, so the gated clock keeps whole pulses. Only an arm edge that meets the latch's closing edge
+  # can leave it undecided into the high phase, which we accept as for any asynchronous gate enable.
+  set_false_path -from [register {arm$*}] -to [gate_pin {flat_gate.*} GATE]
+
+  # request and probe reach the PTAT gate's latch the same way. Whichever PTAT edge the latch lets
+  # through first or last, the count stays within one edge of the request's length.
+  set_false_path -from [list [register {request$*}] [register {probe$*}]] -to [gate_pin {ptat_gate.*} GATE]
+
+  # finished rises once a conversion and holds until the next clear, and finished_meta and
+  # finished_sync synchronise it.
+  set_false_path -from [register {finished$*}] -to [register_pin {finished_meta$*} D]
+
+  # alive samples the probe count one clk cycle after the PTAT gate closed, when it stands still.
+  set probe_bits {}
+  for {set bit 0} {$bit < 5} {incr bit} {
+    lappend probe_bits [register "ptat_counter.count\[$bit\]*"]
+  }
+  set_false_path -from $probe_bits -to [register_pin {alive$*} D]
+
+  # Stall-watch mailbox. phase holds for 8 clk cycles, and each ring copies it within 16 of its edges,
+  # so a copy taken during a flip is repeated with the new value long before the next tick. A mark
+  # of a running ring has settled by then, and a ring that has stopped leaves its mark still.
+  set_false_path -from [register {phase$*}] \
+    -to [list [register_pin {ptat_mark$*} D] [register_pin {flat_mark$*} D]]
+  set_false_path -from [list [register {ptat_mark$*}] [register {flat_mark$*}]] \
+    -to [register_pin {stalled$*} D]
+
+  # The clears are asserted at any ring phase and released while the gates are closed, so no ring
+  # edge follows a release closely. The one exception is ptat_clear's release together with probe,
+  # where the first probe edge may race the release and be lost, and alive needs only one of about
+  # six probe edges.
+  set_false_path -from [register {flat_clear$*}] -to [get_clocks $flat_clocks]
+  set_false_path -from [register {ptat_clear$*}] -to [get_clocks $ptat_clocks]
+
+  # window is held by the system from the start to done, so the flat compare sees a constant.
+  set_false_path -from [get_ports window*] -to [get_clocks $flat_clocks]
+
+  # code is read only once done has risen, after the PTAT count has stopped.
+  set_false_path -from [get_clocks $ptat_clocks] -to [get_ports code*]
 }
 
-
-# The timer's ripple stages hold still while ring_clear is released, because arm is low from the
-# cycle before the release to the cycle after it. Their removal checks race no clock edge.
-set timer_resets {}
+# The timer's later stages, phase and stalled are held clear while idle, and their first clock edge
+# comes two or more clk cycles after busy rises, so their removal checks against busy race no edge.
+set idle_resets [list [register_pin {phase$*} RESET_B] [register_pin {stalled$*} RESET_B]]
 for {set stage 1} {$stage < 17} {incr stage} {
-  lappend timer_resets [register_pin "timer_counter.count\[$stage\]*" RESET_B]
+  lappend idle_resets [register_pin "timer_counter.count\[$stage\]*" RESET_B]
 }
-set_false_path -hold -from [register {ring_clear*}] -to $timer_resets
+set_false_path -hold -from [register {busy$*}] -to $idle_resets
 
 # margins
 set_timing_derate -early -cell_delay 0.95
@@ -129,7 +176,9 @@ set_timing_derate -late -net_delay 1.05
 set clock_ports [get_ports {clk clk_ptat clk_flat}]
 set data_inputs [get_ports {rst_n start window*}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [concat $clock_ports $data_inputs]
-set_input_delay 20 -clock clk $data_inputs
-set_output_delay 20 -clock clk [all_outputs]
+if {$late_clocks} {
+  set_input_delay 20 -clock clk $data_inputs
+  set_output_delay 20 -clock clk [all_outputs]
+}
 set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]

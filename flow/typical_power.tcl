@@ -20,3 +20,6 @@ report_parasitic_annotation
 read_vcd -scope $::env(TSENSE_SCOPE) $::env(TSENSE_VCD)
 report_activity_annotation
 report_power -digits 6
+
+# every instance, for the power by group
+report_power -instances [get_cells *] -digits 6

@@ -34,10 +34,29 @@ module tsense_ctrl (
     logic [15:0] window_length;
     assign window_length = (window < 16'd2) ? 16'd2 : window;
 
+    // clk domain: clock gate of the control registers
+    // While the rings count, the control registers hold until the request's fall has come through the
+    // synchroniser, the timer expires or the stall watch fires, so their clock stops. The synchroniser
+    // and the timer's first stage keep the free clk.
+    logic control_clock;
+    logic control_wake;
+    logic arm;
+    logic stalled;
+    logic finished_sync;
+    logic timer_expired;
+
+    assign control_wake = !arm || finished_sync || timer_expired || stalled;
+
+    clock_gate control_gate (
+        .clock (clk),
+        .enable(control_wake),
+        .gated (control_clock)
+    );
+
     // clk domain: reset release
     logic reset_meta, reset_done;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge control_clock or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta <= 1'b0;
             reset_done <= 1'b0;
@@ -49,7 +68,7 @@ module tsense_ctrl (
 
     // clk domain: request fall synchroniser
     logic finished;
-    logic finished_meta, finished_sync;
+    logic finished_meta;
 
     always_ff @(posedge clk or negedge reset_done) begin
         if (!reset_done) begin
@@ -65,7 +84,6 @@ module tsense_ctrl (
     // It counts clk cycles from the accepted start and is held clear while idle. It sequences the
     // set-up steps, ends an overrun conversion and ticks the stall watch every 8 cycles.
     logic [16:0] timer;
-    logic        timer_expired;
 
     ripple_counter #(.WIDTH(17)) timer_counter (
         .clock (clk),
@@ -82,7 +100,6 @@ module tsense_ctrl (
     // last 0.8 us. The first tick after the start only flips phase, so each ring has until the second
     // tick, 1.1 us after arm, to make its first mark.
     logic phase;
-    logic stalled;
     logic ptat_mark, flat_mark;
 
     always_ff @(negedge timer[2] or negedge busy) begin
@@ -97,13 +114,12 @@ module tsense_ctrl (
 
     // clk domain: sequencer
     logic [16:0] ptat_count;
-    logic        arm;
     logic        probe;
     logic        alive;
     logic        flat_clear;
     logic        ptat_clear;
 
-    always_ff @(posedge clk or negedge reset_done) begin
+    always_ff @(posedge control_clock or negedge reset_done) begin
         if (!reset_done) begin
             busy       <= 1'b0;
             done       <= 1'b0;
@@ -259,7 +275,8 @@ module tsense_ctrl (
             ptat_mark <= phase;
     end
 
-    assign code = ptat_count;
+    // code reads zero until done, so the output buffers stay still while the PTAT count runs
+    assign code = done ? ptat_count : 17'd0;
 
 endmodule
 
@@ -302,6 +319,15 @@ module clock_gate (
     output logic gated
 );
 
+`ifdef TSENSE_KIT_CELLS
+    // The platform lists the kit's integrated gate as dont_use, which only keeps the tools from
+    // inserting it themselves. One cell draws less than a latch and an AND cell at the ring rate.
+    sg13g2_lgcp_1 kit_gate (
+        .CLK (clock),
+        .GATE(enable),
+        .GCLK(gated)
+    );
+`else
     logic enable_latched;
 
     always_latch begin
@@ -310,5 +336,6 @@ module clock_gate (
     end
 
     assign gated = clock & enable_latched;
+`endif
 
 endmodule

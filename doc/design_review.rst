@@ -323,10 +323,13 @@ yet, so each stands in ``signoff/pending`` under the key in its last column.
      - Five registers and three clock gates ran at the ring rate for the handshake, and power_logic read
        76.9 uW.
      - high
-     - At the ring rate only each domain's latch-based gate and its counter's first stage, and the
-       flat request register. The request's fall returns to clk through a two-register synchroniser,
-       and a PTAT ring that is stopped at the start is found by a one-cycle probe count in the clk
-       domain.
+     - At the ring rate only each domain's latch-based gate (the kit's integrated gate cell) and its
+       counter's first stage, and the flat request register. The request's fall returns to clk
+       through a two-register synchroniser, and a PTAT ring that is stopped at the start is found by
+       a one-cycle probe count in the clk domain. A third gate cell stops the sequencer's clock while
+       the rings count, code stays 0 until done, and clk has no tree. power_logic now meets its row,
+       and the power_total_uw goal stays open (note "The counters take more than the power row
+       allows").
      - flow bench (power_logic and the power_total_uw goal); logic_bench
    * - 6
      - A pcas diode at lower current density than the cascodes runs the bias generator down to zero

@@ -37,3 +37,23 @@ rtl-check:
 # switching activity of one typical conversion for the power pass, at the 25 C ring frequencies
 rtl-activity: $(RTL_BUILD)/tsense_ctrl_check.vvp
 	$(VVP) -n $< +activity +vcd=$(RTL_BUILD)/activity.vcd +ptat_mhz=66.3 +flat_mhz=63.1 +window=12500
+
+# metastability of the clock_gate latch on the kit's cell netlists at typical (tt, 25 C, 1.2 V) and
+# slow (ss, 125 C, 1.08 V), figures in build/gate_latch/<corner>/figures.txt
+# runt is the Liberty min_pulse_width (high) of the sg13g2_dfrbpq_1 CLK pin at the gated clock's slew.
+NGSPICE ?= ngspice
+GATE_LATCH_BUILD := build/gate_latch
+GATE_LATCH_MOS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+
+.PHONY: gate-latch
+
+gate-latch:
+	@for corner in "typical tt 25 1.2 0.105n" "slow ss 125 1.08 0.175n"; do \
+	  set -- $$corner; mkdir -p $(GATE_LATCH_BUILD)/$$1; \
+	  printf '.lib %s mos_%s\n.temp %s\n.param vdd=%s runt=%s\n' "$(GATE_LATCH_MOS)" $$2 $$3 $$4 $$5 \
+	    > $(GATE_LATCH_BUILD)/$$1/corner.inc; \
+	  echo "gate_latch $$1"; \
+	  (cd $(GATE_LATCH_BUILD)/$$1 && OMP_NUM_THREADS=1 $(NGSPICE) -b $(CURDIR)/benches/gate_latch.sp > run.log 2>&1 \
+	    && grep -q '^runt_window_falling = ' figures.txt) || { tail -20 $(GATE_LATCH_BUILD)/$$1/run.log; exit 1; }; \
+	  cat $(GATE_LATCH_BUILD)/$$1/figures.txt; \
+	done

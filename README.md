@@ -19,7 +19,7 @@ flat cycles, and the reading is T = a + b·g(X), with g a cubic in ln X from the
 
 ## Results
 
-Figures from one `signoff run signoff/tsense.toml` on commit 4f054c4 (27.5 minutes on 8 cores, 194.5 CPU
+Figures from one `signoff run signoff/tsense.toml` on commit da91564 (26.3 minutes on 8 cores, 166.6 CPU
 minutes), with the core, converter and start-up simulated from their extracted layouts, the mirror bank,
 rings and buffers from their schematics, the model from block benches at each corner, the logic in
 Icarus and the routed logic from the stock OpenROAD flow. Each is the worst over the corner points and
@@ -29,7 +29,7 @@ model, the power split and the CPU time.
 | Row | Worst figure | Limit | Source | Status |
 |---|---|---|---|---|
 | reading_typical | 1.54 C (typical, 100 C) | at most 2.0 C | whole circuit | met |
-| conversion_corners | 0.79 counts (typical, 100 C) | at most 2 | whole circuit | met |
+| conversion_corners | 0.64 counts (typical, -20 C) | at most 2 | whole circuit | met |
 | supply_shift | 0.73 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
 | supply_shift_mismatch | 0.76 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.028 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
@@ -41,19 +41,19 @@ model, the power split and the CPU time.
 | stability_core | 99.9 deg (fast, 100 C) | at least 60 deg | bias generator | met |
 | stability_converter | 70.0 deg (slow, -20 C) | at least 60 deg | bias generator | met |
 | power_analog | 21.1 uW (typical) | at most 60 uW | whole circuit | met |
-| power_logic | 76.9 uW (typical library) | at most 60 uW | routed power report | pending |
+| power_logic | 45.1 uW (typical library) | at most 60 uW | routed power report | met |
 | model_agreement | 0.92 C (fast) | at most 1.0 C | model against whole circuit | met |
 | resolution_frequency | 42.8 MHz (slow) | at least 30 MHz | model | met |
 | resolution_lsb | 0.035 C (slow) | at most 0.05 C | model | met |
 | error_trimmed | 1.60 C (slow, 5 samples) | at most 2.0 C | model | met |
 | error_trimmed_stretch | 1.60 C (slow, 5 samples) | at most 1.5 C | model | missed, stretch |
 | error_untrimmed | 24.7 C (fast, 5 samples) | reported | model | |
-| logic_bench | 0 of 212 checks failed | 0 | RTL | met |
+| logic_bench | 0 of 286 checks failed | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | route_violations | 0 | 0 | routed logic | met |
-| setup and hold slack | 0.992 ns and 0.279 ns (slow), 0.413 ns and 0.114 ns (fast) | at least 0 | routed logic | met |
+| setup and hold slack | 4.504 ns and 0.286 ns (slow), 6.258 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 42.5 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
-| goal power_total_uw | 98.0 uW | at most 60 uW | analog plus logic | open |
+| goal power_total_uw | 66.1 uW | at most 60 uW | analog plus logic | open |
 
 The drawn core and converter pass their own configurations (SIGNOFF PASS). The start-up is drawn, clean
 and matched, but its own row on the released pull current misses at the fast corner (7.42 nA against
@@ -63,12 +63,13 @@ and matched, but its own row on the released pull current misses at the fast cor
 
 This is not a release. `signoff run signoff/tsense.toml` ends in SIGNOFF OPEN and
 `signoff run signoff/startup.toml` in SIGNOFF OPEN. Every part of the specification is built, and the
-rows that miss are listed in `signoff/pending` with their best figures and the notes that record three
-or more attempts each:
+rows that miss, and the goal, are listed in `signoff/pending` with their best figures and the notes that
+record three or more attempts each:
 
 - psrr_ptat_dc and psrr_flat_dc, 33.2 dB and 34.5 dB against 40 dB (note "DC rejection of the bias
   currents with current-fed rings").
-- power_logic, 76.9 uW against 60 uW, and with it the total power goal (note "The counters take more
+- The total power goal, 66.1 uW against 60 uW. The logic's own row is met at 45.1 uW, but the cells
+  that must see every ring edge take about 40 uW at the present ring rates (note "The counters take more
   than the power row allows").
 - The start-up's released pull, 7.42 nA against 1 nA (note "The released start-up leaks 7.4 nA from
   pg_ptat at the fast corner").
@@ -84,13 +85,13 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
-    make reading     # installs the Python packages, builds the logic, converts once at typical, 25 C
+    make reading     # installs the Python packages, builds the logic and the layouts, converts once at typical, 25 C
     make check       # installs the Python packages, builds the logic and the layouts, runs the tests,
                      # our own layout rule measurement and the sign-off of all four configurations
 
 `make check` signs off `signoff/tsense.toml` (the whole sensor, every row of the specification) and the
 drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converter.toml` and
-`signoff/startup.toml`. CI runs `.ci/run`, which calls `make check`.
+`signoff/startup.toml`. CI runs `.ci/run`, which calls `make reading` and then `make check`.
 
 | Target | What it does |
 |---|---|
@@ -99,6 +100,7 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | `make model CORNER=slow` | the model at one corner with our own kit header, outside signoff |
 | `make flow` | the conversion logic through the stock OpenROAD flow and its typical power pass, into build/flow |
 | `make -f mk/rtl.mk rtl-check` | the self-checking logic testbench and the reset test |
+| `make gate-latch` | the clock-gate latch's metastability at typical and slow, into build/gate_latch, outside CI |
 | `make tolerance` | the solver-setting study at the fast corner, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md |
 | `make layout-plots` | the layout pictures in doc/plots/ |

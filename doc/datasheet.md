@@ -47,8 +47,8 @@ where g is a design constant from the typical corner and a and b are trimmed per
 | window[15:0] | in | conversion length in flat-ring cycles, values below 2 count as 2 |
 | clk_ptat, clk_flat | in | buffered ring clocks |
 | busy, done | out | conversion running, result valid |
-| timeout | out | a ring clock stopped or started late; done rises with it and code is not valid |
-| code[16:0] | out | PTAT cycles counted in the window |
+| timeout | out | the PTAT ring was not running at the start, a ring stalled inside the window, or the conversion overran; done rises with it and code reads 0 |
+| code[16:0] | out | PTAT cycles counted in the window while done is high, 0 otherwise |
 
 ## Operating point
 
@@ -90,10 +90,10 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 | Error after two-point trim, 5 samples a corner | | 0.41 C (unseeded) | 1.60 C (slow, sample 4) | model |
 | Error before trim, typical trim | | 0.24 C (unseeded) | 24.7 C (fast, sample 3) | model |
 | Analog power | | 21.1 µW | | power bench |
-| Logic power | | 76.9 µW | | routed power report |
-| Energy per 250 µs conversion | | 24.5 nJ | | analog plus logic power |
+| Logic power | | 45.1 µW | | routed power report |
+| Energy per 250 µs conversion | | 16.5 nJ | | analog plus logic power |
 | Area, drawn core, converter, start-up | | 11,545 µm² | | layouts |
-| Area, routed logic | | 8,060 µm² of cells in 21,936 µm² of core | | flow |
+| Area, routed logic | | 7,365 µm² of cells in 18,812 µm² of core | | flow |
 
 The mirror bank, rings and buffers are not drawn. Their cap_cmim alone takes about 15,700 µm².
 
@@ -124,7 +124,7 @@ schematic, typical corner) follows the power law within 0.6%, with k of 0.749, 0
 
 ## Results against the specification
 
-From one `signoff run signoff/tsense.toml` on commit 4f054c4 (27.5 minutes on 8 cores, 194.5 CPU
+From one `signoff run signoff/tsense.toml` on commit da91564 (26.3 minutes on 8 cores, 166.6 CPU
 minutes). The core, converter and start-up are simulated from their extracted layouts, the mirror bank,
 rings and buffers from their schematics with estimated wire loads. Each figure is the worst over the
 corner points and samples that its row names.
@@ -132,7 +132,7 @@ corner points and samples that its row names.
 | Row | Worst figure | Where | Limit | Source | Status |
 |---|---|---|---|---|---|
 | reading_typical | 1.54 C | typical, 100 C | at most 2.0 C | whole circuit with the logic | met |
-| conversion_corners | 0.79 counts | typical, 100 C | at most 2 counts | whole circuit with the logic | met |
+| conversion_corners | 0.64 counts | typical, -20 C | at most 2 counts | whole circuit with the logic | met |
 | supply_shift | 0.73 C | fast, 100 C | at most 1.0 C | whole circuit | met |
 | supply_shift_mismatch | 0.76 C | typical, 100 C, sample 1 | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.028 C | slow, -20 C | at most 0.5 C | whole circuit | met |
@@ -144,33 +144,34 @@ corner points and samples that its row names.
 | stability_core | 99.9 deg | fast, 100 C | at least 60 deg | bias generator, loop opened | met |
 | stability_converter | 70.0 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
 | power_analog | 21.1 µW | typical, 25 C | at most 60 µW | whole circuit | met |
-| power_logic | 76.9 µW | typical library | at most 60 µW | routed power report | pending |
+| power_logic | 45.1 µW | typical library | at most 60 µW | routed power report | met |
 | model_agreement | 0.92 C | fast | at most 1.0 C | model against the whole circuit | met |
 | resolution_frequency | 42.8 MHz | slow | at least 30 MHz | model | met |
 | resolution_lsb | 0.035 C | slow | at most 0.05 C | model | met |
 | error_trimmed | 1.60 C | slow, sample 4 | at most 2.0 C | model | met |
 | error_trimmed_stretch | 1.60 C | slow, sample 4 | at most 1.5 C | model | missed (stretch) |
 | error_untrimmed | 24.7 C | fast, sample 3 | reported | model | |
-| logic_bench | 0 failed checks of 212 | | 0 | RTL in Icarus | met |
+| logic_bench | 0 failed checks of 286 | | 0 | RTL in Icarus | met |
 | logic_reset | 0 unknown bits | | 0 | RTL in Icarus | met |
 | route_violations | 0 | | 0 | routed logic | met |
-| setup_slack_slow | 0.992 ns | slow library | at least 0 | routed logic | met |
-| hold_slack_slow | 0.279 ns | slow library | at least 0 | routed logic | met |
-| setup_slack_fast | 0.413 ns | fast library | at least 0 | routed logic | met |
-| hold_slack_fast | 0.114 ns | fast library | at least 0 | routed logic | met |
+| setup_slack_slow | 4.504 ns | slow library | at least 0 | routed logic | met |
+| hold_slack_slow | 0.286 ns | slow library | at least 0 | routed logic | met |
+| setup_slack_fast | 6.258 ns | fast library | at least 0 | routed logic | met |
+| hold_slack_fast | 0.120 ns | fast library | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 42.5 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
-| goal power_total_uw | 98.0 µW | typical | at most 60 µW | power_analog plus power_logic | open |
+| goal power_total_uw | 66.1 µW | typical | at most 60 µW | power_analog plus power_logic | open |
 
 The three planted faults were caught: the PTAT gate-filter capacitor returned to vss
 (psrr_ptat_10mhz, 4.1 dB), the PTAT copy drawn at half its width (resolution_frequency, 25.1 MHz at the
-slow corner) and the window end taken one count late (logic_bench, 70 failed checks). The drawn
+slow corner) and the window end taken one count late (logic_bench, 155 failed checks). The drawn
 start-up's own layout fault (a missing Via1) is caught by its configuration's LVS.
 
 Every row that misses is in `signoff/pending` with its best figure. The DC supply rejection misses at
 every corner point (note "DC rejection of the bias currents with current-fed rings"), yet the supply
 shift is met, because both currents move alike: the core's own current moves with VDD, both copies
-inherit that movement, and X keeps only their difference. The counters' power misses by 17 µW (note
-"The counters take more than the power row allows"), and the total power goal with it.
+inherit that movement, and X keeps only their difference. The counters now meet their power row, but
+with the analog part the total misses its 60 µW goal by 6 µW (note "The counters take more than the
+power row allows").
 
 Supply shift per corner point (supply bench, same run). The seeded samples run at the two supply ends
 only, because every unseeded point moves monotonically with the supply.
@@ -273,9 +274,9 @@ into several percent of I_P. Two-point trim removes it.
 
 ![Error after two-point trim at each corner, with mismatch samples](plots/model_error.png)
 
-Resolution figure of merit, at typical: 24.5 nJ per 250 µs conversion, and a resolution of 0.077 C rms
-from the quantisation (0.030 C/√12) and the noise estimate together, give 24.5 nJ × (0.077 K)² =
-0.14 nJ·K². The noise part is an estimate of the bias currents only.
+Resolution figure of merit, at typical: 16.5 nJ per 250 µs conversion, and a resolution of 0.077 C rms
+from the quantisation (0.030 C/√12) and the noise estimate together, give 16.5 nJ × (0.077 K)² =
+0.098 nJ·K². The noise part is an estimate of the bias currents only.
 
 ## Power
 
@@ -284,13 +285,28 @@ currents are about 4.0 µA (i_ptat 2.06 µA and i_flat 1.92 µA at 25 C, model b
 buffers about 3.0 µA (1.48 µA each, ring block bench), so the bias generator takes about 10.6 µA by
 difference.
 
-The conversion logic takes 76.9 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
+The conversion logic takes 45.1 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
 66.3 MHz and 63.1 MHz (conversion bench of the sign-off run at typical, 25 C), clk at 10 MHz and the
-activity of one conversion of 12,500 flat cycles in the RTL testbench, simulated on the routed netlist.
-Registers take 60.2 µW, gates 9.7 µW and the clock network 7.0 µW. The power pass also notes that
-OpenSTA counts a flip-flop's clock-pin power about twice (a copy of the library without the default
-groups read 53 µW on the first cut), and that figure is not the row's. The total is 98.0 µW against the
-60 µW goal, and 24.5 nJ a 250 µs conversion, of which 5.3 nJ is analog.
+activity of one conversion of 12,500 flat cycles in the RTL testbench, simulated on the routed netlist
+(flow bench of the sign-off run on commit da91564). The flow bench also gives the power by group.
+
+| Group | Cells | Power |
+|---|---|---|
+| PTAT ring rate: ptat_gate and the PTAT counter's first stage | 4 | 9.40 µW |
+| flat ring rate: flat_gate, the window counter's first stage, the request and the low window compare | 18 | 15.36 µW |
+| later ripple stages of the window, PTAT and timer counters | 97 | 15.50 µW |
+| ring domains off the ring rate: rolled, high_reached, flat_mark, ptat_mark and finished | 60 | 1.38 µW |
+| clk domain: synchroniser, timer's first stage, control_gate, sequencer and stall watch | 234 | 3.43 µW |
+| port buffers | 38 | 0.01 µW |
+
+The clock ports drive their gate cells and clk's four cells directly, so the load of those three nets is
+driven from outside the block and is not in this report. OpenSTA adds the default internal-power group
+of a flip-flop's clock pin to its conditional groups, so the clock power of every sg13g2_dfrbpq_1 is
+counted twice. In a one-off check outside the flow, the same routed netlist and activity with that group
+taken out of a copy of the typical library read 33.1 µW. The row keeps the stock report's 45.1 µW. The
+total is 66.1 µW against the 60 µW goal, and 16.5 nJ a 250 µs conversion, of which 5.3 nJ is analog. The
+cells that must see every ring edge take about 40 µW of the 45.1 µW, so the goal waits for rings near
+55 MHz at typical (note "The counters take more than the power row allows").
 
 ## Drawn blocks
 
@@ -341,56 +357,102 @@ The whole-circuit benches run at reltol 1e-3 with a 100 ps maximum step. At the 
 
 ## Conversion logic
 
-The window counter runs on the flat ring and the PTAT counter on the PTAT ring, both as ripple counters,
-so only their first stages, the PTAT synchroniser and the request see every ring edge. An accepted start
-clears both ring domains. The flat domain raises a request for window flat cycles (at least 2) and holds
-it until the PTAT domain acknowledges, and the PTAT domain counts while its synchronised request is
-high. Both edges of the request pass the same synchroniser, so the count is exact to one cycle. The end
-of the PTAT count returns to clk as done. A PTAT ring that had no edge between the clear and the request
-(ptat_alive, ptat_late), or that acknowledges only after flat count 16, ends the conversion with timeout,
-as does a clk-domain timer when a ring stops. The upper window-count bits are sampled on the falling edge
-of window_count[0], two flat cycles after they last moved, which keeps the 16-stage ripple off the ring
-rate. ptat_alive, arm_flat and ack_flat stop their own clocks through latch-based gates once they have
-settled.
+The window counter runs on the flat ring and the PTAT counter on the PTAT ring, both as 17-bit ripple
+counters. At the ring rate only each ring's clock gate (the kit's integrated gate cell, sg13g2_lgcp_1),
+each counter's first stage and the flat domain's request register switch. The clk domain sequences a
+conversion from a rippling 17-bit timer that counts clk cycles from the accepted start.
 
-A conversion takes about window·T_flat/100 ns + 5 clk cycles. A window of 12,500 at 50 MHz takes about
-2,505 cycles (250 µs).
+| clk cycle after the accepted start | Step |
+|---|---|
+| 0 | both ring domains leave clear, and the PTAT gate opens for a one-cycle probe |
+| 1 | the probe ends |
+| 2 | alive takes the probe count (nonzero when the PTAT ring runs), and the PTAT count is cleared |
+| 3 | the PTAT count leaves clear |
+| 4 | arm rises if alive is set, otherwise the conversion ends with timeout |
+
+arm opens the flat gate. The request rises on the first gated flat edge and falls on the edge at which
+the window count reaches window, so it is high for exactly window flat cycles (at least 2), and the PTAT
+gate passes PTAT edges while it is high. Only the low four count bits are compared at the ring rate. The
+upper bits are compared on the fall of window_count[3], just before they ripple. The request's fall sets
+finished, which reaches clk through finished_meta and finished_sync. arm then falls, and done rises one
+cycle later. The flat count runs on until arm falls, up to about 36 flat cycles at 120 MHz, and the 17-bit window
+counter never wraps, so even window 65,535 cannot raise the request a second time.
+
+| Register | Clock | Role |
+|---|---|---|
+| ptat_gate, flat_gate | clk_ptat, clk_flat | gate cells, enabled by request or probe, and by arm |
+| ptat_counter.count[0], window_counter.count[0] | gated ring clocks | first counter stages, plain toggles |
+| request | gated flat clock | count request, high for window flat cycles |
+| count[1] to count[16] of both counters | fall of the stage before | later ripple stages |
+| rolled, high_reached, flat_mark | fall of window_count[3] | window end of the upper bits, stall mark |
+| ptat_mark | fall of ptat_count[3] | stall mark |
+| finished | fall of request | end of the window |
+| finished_meta, finished_sync | clk | synchroniser of finished |
+| timer_counter (17 stages) | clk and ripple | set-up steps, stall tick, overrun |
+| phase, stalled | fall of timer[2] | stall watch |
+| reset_meta, reset_done, busy, done, timeout, arm, probe, alive, flat_clear, ptat_clear | clk through control_gate | sequencer |
+
+While the rings count, control_gate stops the sequencer's clock until finished_sync, the stall watch or
+the overrun ends the conversion, so only the synchroniser and the timer take every clk edge. code reads
+0 until done, so its output buffers stay still while the PTAT count runs.
+
+done rises about 5 + window·T_flat/100 ns + 4 clk cycles after the accepted start. In the flow bench's
+activity run a window of 12,500 at 63.1 MHz took 2,000 cycles (200 µs) from the start pulse.
+
+A conversion ends with timeout when the probe finds no PTAT edge, when a ring stalls inside the window,
+or when the timer reaches window + 36 cycles, which only a flat ring below 10 MHz can reach first. For
+the stall watch, the clk domain flips phase every 8 cycles (0.8 µs), and each ring copies phase into its
+mark on every 16th counted edge. A tick that finds a mark unlike phase raises timeout. So a stall of
+1.6 µs or more inside the window is always seen, and a stall shorter than 0.8 µs less 32 ring periods
+(0.53 µs at 120 MHz, 0.32 µs at 66 MHz) never is. Stalls in between may be seen, and a stall that starts
+in the last 1.6 µs of the window may go unseen. The watch needs each ring above about 23 MHz, or a
+running ring could end a conversion with timeout, against the 30 MHz of the resolution row.
+
+Each gate cell's latch takes an asynchronous enable, so an enable edge that meets the ring's rising edge
+can leave the latch undecided. In `make gate-latch` (the kit's cell netlists, no extraction) the latch
+resolves with tau = 54 ps at typical and 101 ps at slow, 125 C, 1.08 V. The edge that matters is the
+request's fall, once per conversion. It leaves the PTAT counter's first stage a pulse shorter than its
+minimum width in about 4 of 10,000 conversions at 120 MHz, and one that splits into two pulses and counts
+an edge twice in 1 of 10⁹ to 1 of 10⁸. At the sampled offsets the stage kept its state, toggled once or
+toggled twice, so each case moves the code by at most one count (note "Metastability of the clock-gate
+latches"). A runt comes from the cell's ordinary setup window, not from a late decision.
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking testbench (benches/rtl/tsense_ctrl_check.sv, fixed seed 7) | 212 checks, 0 failed | rtl bench, same run |
-| Reset test, output bits unknown after reset | 0 of 20 | rtl bench, same run |
-| Route violations | 0 | flow bench, same run |
-| Setup slack, slow library (1.08 V, 125 C), 5% derate | 0.992 ns | flow bench, same run |
-| Hold slack, slow library | 0.279 ns | flow bench, same run |
-| Setup slack, fast library (1.32 V, -40 C), 5% derate | 0.413 ns | flow bench, same run |
-| Hold slack, fast library | 0.114 ns | flow bench, same run |
-| Power, typical library, typical ring rates | 76.9 µW | flow bench, same run |
-| Area | 8,060 µm² of cells, 37% of a 21,936 µm² core | flow bench, same run |
+| Self-checking testbench (benches/rtl/tsense_ctrl_check.sv, fixed seed 7) | 286 checks, 0 failed | rtl bench |
+| Reset test, output bits unknown after reset | 0 of 20 | rtl bench |
+| Route violations | 0 | flow bench |
+| Setup slack, slow library (1.08 V, 125 C), 5% derate | 4.504 ns | flow bench |
+| Hold slack, slow library | 0.286 ns | flow bench |
+| Setup slack, fast library (1.32 V, -40 C), 5% derate | 6.258 ns | flow bench |
+| Hold slack, fast library | 0.120 ns | flow bench |
+| Timed paths between the clk, PTAT and flat domains after the declared crossings | 0 at both libraries | flow bench |
+| Power, typical library, typical ring rates | 45.1 µW | flow bench |
+| Area | 7,365 µm² of cells, 39% of an 18,812 µm² core | flow bench |
 
-The testbench checks windows 0, 1, 2, 3, 17, 12,500 and 65,535 at seven ring-frequency pairs between
-the slowest and fastest corners (X from 0.93 to 1.22 and the crossed extremes), 48 random conversions,
-start while busy, reset in the middle of a conversion, stopped rings and late rings. Its reference model
-counts the PTAT edges that the testbench generated. Timing uses the flow's one nominal parasitic
+All from the sign-off run on commit da91564. The testbench checks windows 0, 1, 2, 3, 17, 12,500 and
+65,535 at seven ring-frequency pairs between the slowest and fastest corners (X from 0.93 to 1.22 and the
+crossed extremes), 48 random conversions, start while busy, reset in the middle of a conversion, rings
+that stop before the start, while counting or after 80% of the window, rings that start late, 2 µs stalls
+of each ring and a 200 ns PTAT stall that goes unseen, windows 65,535 and 65,520 with the flat ring at
+120 MHz, and the request's edges swept in 32 steps across one PTAT period at the slow and the fast rate
+pairs. Its reference model counts the PTAT edges that the testbench generated between the request's
+edges, and the code must match it within one count. Timing uses the flow's one nominal parasitic
 extraction at both libraries. The flow's GDS was not checked with DRC or LVS.
-
 ## CPU time of the sign-off run
 
-Wall time of each run summed per bench, from the file times of the run folders of the same run (for
-the model, the sum of its decks, which run four side by side). Up to 12 processes shared the 8 cores, so
-these sums include waiting. The whole run took 27.5 minutes and 194.5 CPU minutes.
+Wall time of each run summed per bench, from the file times of each run folder of the sign-off run on
+commit da91564 (the model runs its decks four side by side inside each folder). Up to 12 processes shared
+the 8 cores, so these sums include waiting. The whole run took 26.3 minutes and 166.6 CPU minutes.
 
 | Bench | Runs | Minutes, summed | Longest run |
 |---|---|---|---|
-| model | 18 | 80.3 | 4.2 min (fast, unseeded) |
-| supply | 11 | 45.2 | 5.1 min (fast, 100 C) |
-| startup | 6 | 42.8 | 10.3 min (fast, 100 C) |
-| ripple | 6 | 18.8 | 3.4 min (fast, 100 C) |
-| conversion | 7 | 18.7 | 3.4 min (fast, 100 C) |
-| psrr | 6 | 8.7 | 2.0 min (fast, 100 C) |
-| flow | 1 | 7.9 | 7.9 min |
-| power, rtl, stability | 8 | 1.1 | |
-| planted faults (three, after the rows) | | 5.5 min of wall time | |
-
-The faults run after the rows, two runs at a time each, so the gate-filter fault's six psrr runs set
-their 5.5 minutes.
+| supply | 11 | 43.1 | 4.9 min (fast, 100 C) |
+| startup | 6 | 42.0 | 9.9 min (fast, 100 C) |
+| model | 18 | 25.6 | 5.1 min (fast, unseeded) |
+| conversion | 7 | 21.0 | 3.6 min (fast, 100 C) |
+| ripple | 6 | 18.9 | 3.3 min (typical, 100 C) |
+| psrr | 6 | 8.8 | 1.9 min (fast, 100 C) |
+| flow | 1 | 2.5 | 2.5 min |
+| power, rtl, stability | 8 | 1.2 | |
+| planted faults (three, after the rows) | | 4.8 min of wall time | |

@@ -26,3 +26,9 @@ stops its own clock through a latch-based gate, whose latch still sees every rin
 routed power report at 66 MHz, against 4.2 µW for the register clocked alone). The path from ptat_alive
 to ptat_late crosses from clk_ptat to the request and is asynchronous, like the one from ptat_enable to
 ack_flat.
+
+The handshake moved off the ring rate later, and ptat_alive and ptat_late went with it. Now the clk
+domain opens the PTAT gate for one clk cycle before it arms the flat gate, and a probe count of zero ends
+the conversion with timeout. The PTAT count starts on the request's rise at the gate cell itself, so a
+ring that pauses between the probe and the request gives a short count only when the pause is too short
+for the stall watch, which the datasheet bounds.

@@ -14,3 +14,7 @@ ends on exactly the same flat edge, and the self-checking bench passes all of it
 declares the window-end registers' clock like the second ripple stage's (window_end).
 
 At the slow library the worst setup slack is now about 1 ns, on the flow run described in the datasheet.
+
+The handshake moved off the ring rate later. Now the low four count bits are compared at the ring rate,
+and rolled and high_reached take the upper bits on the fall of window_count[3], just before they
+ripple. The slow library's worst setup slack is 4.5 ns in the sign-off run described in the datasheet.

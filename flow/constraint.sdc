@@ -85,8 +85,7 @@ if {$late_clocks} {
   create_clock -name clk -period 100 [get_ports clk]
   set clk_clocks {clk}
 
-  # Ring clocks. They are declared only after the tree is built as well, because each port drives just
-  # its gate's latch and AND cell, and a tree's buffers would run at the ring rate.
+  # Ring clocks. Each port drives just its gate cell, and a tree's buffers would run at the ring rate.
   create_clock -name clk_ptat -period 7.5 [get_ports clk_ptat]
   create_clock -name clk_flat -period 7.5 [get_ports clk_flat]
   set ptat_clocks {clk_ptat}
@@ -116,9 +115,9 @@ if {$late_clocks} {
 # Each crossing between the clk, PTAT and flat domains is declared on its own nets, and the timing
 # script counts the paths left between the domains, which must be none.
 if {$late_clocks} {
-  # arm reaches the flat gate's latch at any ring phase. The latch passes it only while clk_flat is
-  # low, so the gated clock keeps whole pulses. Only an arm edge that meets the latch's closing edge
-  # can leave it undecided into the high phase, which we accept as for any asynchronous gate enable.
+  # arm reaches the flat gate cell's latch at any ring phase. The latch passes it only while clk_flat
+  # is low, so the gated clock keeps whole pulses. Only an arm edge that meets the latch's closing edge
+  # can clip or split a pulse, which we accept as for any asynchronous gate enable.
   set_false_path -from [register {arm$*}] -to [gate_pin {flat_gate.*} GATE]
 
   # request and probe reach the PTAT gate's latch the same way. Whichever PTAT edge the latch lets

@@ -312,6 +312,13 @@ def test_netlist_is_read():
     assert instances["window_counter.count[1]$_DFF_NP0_"][1]["Q"] == "window_count[1]"
 
 
+def test_gate_cell_drives_its_gated_clock():
+    loads = flow_report.net_loads(flow_report.netlist_instances(NETLIST)[1])
+    assert loads["flat_gate.gated"] == [("window_counter.count[0]$_DFF_PP0_", "sg13g2_dfrbpq_1", "CLK"),
+                                        ("request$_DFF_PP0_", "sg13g2_dfrbpq_1", "CLK")]
+    assert ("flat_gate.kit_gate", "sg13g2_lgcp_1", "CLK") in loads["clk_flat"]
+
+
 def test_open_pin_is_left_out():
     text = NETLIST.replace(".X(code[1])", ".X()")
     assert flow_report.netlist_instances(text)[1]["output4"] == ("sg13g2_buf_1", {"A": "net4"})

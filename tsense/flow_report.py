@@ -65,7 +65,7 @@ REGISTER_GROUPS = {
 POWER_SUM_TOLERANCE = 1e-3
 
 # Output pins of the sg13g2 cells that the flow places
-OUTPUT_PINS = frozenset(("X", "Y", "Q", "Q_N", "L_HI", "L_LO"))
+OUTPUT_PINS = frozenset(("X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO"))
 CLOCK_PINS = frozenset(("CLK", "GATE", "GATE_N"))
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -34,8 +34,12 @@ XR2r r2_17 r2_18 0 rhigh w=0.5u l=4u
 XR2s r2_18 r2_19 0 rhigh w=0.5u l=4u
 XR2t r2_19 0 0 rhigh w=0.5u l=4u
 
+* cascode line as the mirror bank makes it, a long PMOS diode on a 0.25 uA sink
+XMcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=10u
+Icas pcas 0 0.25u
+
 * loop joined at pg
-Xconverter vdd 0 vbe r2_top pg pg nb_tail vbe_converter
+Xconverter vdd 0 vbe r2_top pg pg pcas nb_tail vbe_converter
 
 .nodeset v(pg)={vdd-0.62} v(r2_top)=0.68
 

@@ -8,8 +8,12 @@ Rsupply supply vdd 1
 Ibias vdd nb_tail 0.65u
 XMbias nb_tail nb_tail 0 0 sg13_lv_nmos w=1u l=4u
 
+* cascode line as the mirror bank makes it, a long PMOS diode on a 0.25 uA sink
+XMcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=10u
+Icas pcas 0 0.25u
+
 * loop joined at pg, r2_top left to its own R2 units
-Xcore vdd 0 pg pg vbe r2_top nb_tail dvbe_core
+Xcore vdd 0 pg pg pcas vbe r2_top nb_tail dvbe_core
 
 * the core also has a zero-current solution, so start the operating point near the working one
 .nodeset v(pg)={vdd-0.62} v(vbe)=0.68

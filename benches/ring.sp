@@ -15,9 +15,9 @@ Xring vring 0 ring starved_ring
 Vmeter_buffer vdd vdd_buffer 0
 Xbuffer vdd_buffer 0 ring clk pbias ring_buffer
 
-* buffer bias line from a PMOS diode of the copies' size at the ring current, on the rings' supply
-XMbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=8u ng=2
-Ibias pbias 0 1.5u
+* buffer bias line from a pcas diode as in bias_mirror, at the ring current over 4.5 as it runs there
+XMbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=10u
+Ibias pbias 0 {1.5u/4.5}
 
 * counter clock pin and its wire
 Cpin clk 0 5f
@@ -37,8 +37,9 @@ foreach level 1.08 1.32
  foreach current 1.5e-6 2.5e-6
   let half = $level/2
   alter vsupply dc = $level
+  let bias = $current/4.5
   alter ifeed dc = $current
-  alter ibias dc = $current
+  alter ibias dc = $&bias
   tran 20p 2.5u 0 50p
   meas tran t_start when v(clk)=$&half rise=1 td=1.7u
   meas tran t_stop when v(clk)=$&half rise=31 td=1.7u
@@ -54,10 +55,10 @@ foreach level 1.08 1.32
 end
 print f duty buffer
 
-* buffer current at the operating point, 1.2 V and 1.9 uA
+* buffer current at the operating point, 1.2 V and 1.5 uA
 alter vsupply dc = 1.2
-alter ifeed dc = 1.9u
-alter ibias dc = 1.9u
+alter ifeed dc = 1.5u
+alter ibias dc = {1.5u/4.5}
 tran 20p 2.5u 0 50p
 meas tran t_start when v(clk)=0.6 rise=1 td=1.7u
 meas tran t_stop when v(clk)=0.6 rise=31 td=1.7u

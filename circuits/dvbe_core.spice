@@ -1,10 +1,14 @@
 * dvbe_core: delta-VBE core with OTA1 and the R1/R2 array
-.subckt dvbe_core vdd vss pg_ptat pg_core vbe r2_top nb_tail
+.subckt dvbe_core vdd vss pg_ptat pg_core pcas vbe r2_top nb_tail
 
-* PMOS pair
-* 16u/8u: about 0.13 uA/um, so VSG stays near 0.6 V at slow and cold
-XM1 vbe pg_core vdd vdd sg13_lv_pmos w=16u l=8u ng=2
-XM2 r1_top pg_core vdd vdd sg13_lv_pmos w=16u l=8u ng=2
+* PMOS pair, cascoded on pcas
+* 64u/8u: about 0.03 uA/um at 2 uA, weak to moderate inversion, so that the pair and its cascode
+* both stay saturated in the 0.34 V that VBE leaves at slow, 1.08 V, -20 C
+XM1 m1 pg_core vdd vdd sg13_lv_pmos w=64u l=8u ng=4
+XM2 m2 pg_core vdd vdd sg13_lv_pmos w=64u l=8u ng=4
+* 16u/2u: every cascode of the bias generator runs at this density
+XMC1 vbe pcas m1 vdd sg13_lv_pmos w=16u l=2u ng=2
+XMC2 r1_top pcas m2 vdd sg13_lv_pmos w=16u l=2u ng=2
 
 * npn pair, 1:8 in a 3x3 array with Q1 in the centre
 XQ1 vbe vbe vss vss npn13G2
@@ -48,10 +52,10 @@ XR2t r2_19 vss vss rhigh w=0.5u l=4u
 * 4u/8u inputs: weak inversion, VGS high enough to keep the tail saturated when cold
 XMN1 ota_diode r1_top ota_tail vss sg13_lv_nmos w=4u l=8u
 XMN2 pg_ptat vbe ota_tail vss sg13_lv_nmos w=4u l=8u
-* 10u/8u loads: same current density as XM1 at the 2.6 uA tail, so that ota_diode sits at pg_ptat
+* 40u/8u loads: same current density as XM1 at the 2.6 uA tail, so that ota_diode sits at pg_ptat
 * and the input pair drains match; a 20 mV difference here cost 8 dB of DC supply rejection
-XMP1 ota_diode ota_diode vdd vdd sg13_lv_pmos w=10u l=8u
-XMP2 pg_ptat ota_diode vdd vdd sg13_lv_pmos w=10u l=8u
+XMP1 ota_diode ota_diode vdd vdd sg13_lv_pmos w=40u l=8u ng=4
+XMP2 pg_ptat ota_diode vdd vdd sg13_lv_pmos w=40u l=8u ng=4
 * 2.6 uA tail: the gain beyond OTA1 is near 1 and the PTAT gate filter loads its output,
 * so its gm sets the loop bandwidth
 XMT ota_tail nb_tail vss vss sg13_lv_nmos w=4u l=4u

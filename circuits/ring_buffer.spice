@@ -6,8 +6,8 @@
 * stage each time mid swings, and at 0.5u the ring's f(2.5 uA)/f(1.5 uA) moved 0.06% over the supply
 * range at the fast corner, twice as much as at 0.3u.
 XMin mid in vss vss sg13_lv_nmos w=0.3u l=0.5u
-* 1.5u/2u on its own filtered bias line: a small drain, so that mid rises fast on the load current
-XMload mid pbias vdd vdd sg13_lv_pmos w=1.5u l=2u
+* 1.4u/10u on its own filtered copy of pcas: 1.4 times the pcas diode, about 0.4 uA at 25 C
+XMload mid pbias vdd vdd sg13_lv_pmos w=1.4u l=10u
 
 * skewed inverter
 * Strong NMOS and weak PMOS put its threshold low, because mid falls fast through XMin and rises

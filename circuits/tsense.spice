@@ -2,10 +2,10 @@
 
 * bias generator with both loops open at their ports, for the stability bench
 .subckt tsense_bias_open vdd vss i_ptat i_flat pbias_ptat pbias_flat pg_ptat pg_core pg_ctat pg_drive
-Xcore vdd vss pg_ptat pg_core vbe r2_top nb_tail dvbe_core
-Xconverter vdd vss vbe r2_top pg_ctat pg_drive nb_tail vbe_converter
-Xstartup vdd vss pg_ptat pg_ctat nb_tail startup
-Xmirror vdd vss pg_ptat pg_ctat i_ptat i_flat pbias_ptat pbias_flat nb_tail bias_mirror
+Xcore vdd vss pg_ptat pg_core pcas vbe r2_top nb_tail dvbe_core
+Xconverter vdd vss vbe r2_top pg_ctat pg_drive pcas nb_tail vbe_converter
+Xstartup vdd vss pg_ptat pg_ctat pcas nb_tail startup
+Xmirror vdd vss pg_ptat pg_ctat pcas i_ptat i_flat pbias_ptat pbias_flat nb_tail bias_mirror
 .ends tsense_bias_open
 
 * bias generator: each loop joined at its port pair

@@ -1,8 +1,17 @@
-"""dvbe_core: npn13G2 array, R1/R2 rhigh array, OTA1 and the PMOS pair."""
+"""dvbe_core: npn13G2 array, R1/R2 rhigh array, OTA1 and the cascoded PMOS pair."""
 
 import sys
 
-from kit import Block, Mos, PAD
+from kit import Block, Mos, Pair, ota
+
+# device sizes in um: (w, l) per device or unit, (finger w, l, fingers per device) for pairs
+OTA_INPUT_UNIT = (2, 8)
+OTA_TAIL = (4, 4)
+OTA_LOAD = (10, 8, 4)
+PAIR = (16, 8, 4)
+CASCODE_UNIT = (8, 2)
+RES_UNIT = (0.5, 4)
+CAP_SIDE = 18
 
 block = Block("dvbe_core")
 
@@ -63,7 +72,7 @@ for x in (-5.0, array_right + 4.35):
 RES_PITCH = 1.6
 RES_Y = 39.7
 HEAD_LOW = RES_Y - 0.28
-HEAD_HIGH = RES_Y + 4.28
+HEAD_HIGH = RES_Y + RES_UNIT[1] + 0.28
 
 below_res = block.channel(35.5, ["vss", "q2", "r1_top", "r2_top"])
 above_res = block.channel(44.9, ["r1_mid", "vss", "ota_tail"])
@@ -72,11 +81,11 @@ above_res = block.channel(44.9, ["r1_mid", "vss", "ota_tail"])
 R1_POSITIONS = (5, 18)
 R2_POSITIONS = [p for p in range(1, 23) if p not in R1_POSITIONS]
 for p in range(24):
-    block.place("rhigh", p * RES_PITCH, RES_Y, w="0.5u", l="4u")
+    block.place("rhigh", p * RES_PITCH, RES_Y, w=f"{RES_UNIT[0]:g}u", l=f"{RES_UNIT[1]:g}u")
 
 
 def head(p):
-    return p * RES_PITCH + 0.25
+    return p * RES_PITCH + RES_UNIT[0] / 2
 
 
 for p in (0, 23):
@@ -107,58 +116,68 @@ below_res.stub("vss", head(R2_POSITIONS[-1]), HEAD_LOW)
 block.place("ptap1", 0, 45.6, w="44u", l="0.8u")
 above_res.stub("vss", 41.5, 46.0)
 
-# OTA1 input pair (ABBA) and tail
+# OTA1 and the cascodes in the lower PMOS row, the pair in the upper one
 UNIT_PITCH = 9.7
 NMOS_Y = 48.0
-between = block.channel(53.4, ["ota_diode", "pg_ptat", "r1_top", "vbe", "nb_tail", "pg_core"])
+ROW_GAP = 1.0
+CASCODE_PITCH = 3.6
 
-for slot, (drain, gate) in enumerate([("ota_diode", "r1_top"), ("pg_ptat", "vbe"),
-                                      ("pg_ptat", "vbe"), ("ota_diode", "r1_top")]):
-    unit = Mos(block, "nmos", slot * UNIT_PITCH, NMOS_Y, 2, 8)
-    above_res.stub("ota_tail", *unit.bottom(0))
-    between.stub(drain, *unit.top(1))
-    between.stub(gate, *unit.gate)
+between = block.channel(53.4, ["ota_diode", "pg_ptat", "r1_top", "vbe", "nb_tail", "pcas"])
+lower_y = between.top + 1.2
+lower_top = lower_y + max(OTA_LOAD[0], CASCODE_UNIT[0])
+middle_tap_y = lower_top + ROW_GAP
+middle = block.channel(middle_tap_y + 1.4, ["vdd", "m1", "m2", "pg_core"])
+upper_y = middle.top + 1.2
+top_tap_y = upper_y + PAIR[0] + ROW_GAP
+top_ties = block.channel(top_tap_y + 1.6, ["vdd"])
 
-tail = Mos(block, "nmos", 4 * UNIT_PITCH, NMOS_Y, 4, 4)
-above_res.stub("ota_tail", *tail.bottom(0))
-above_res.stub("vss", *tail.bottom(1))
-between.stub("nb_tail", *tail.gate)
+nmos_right, loads = ota(block, 0.0, NMOS_Y, 0.8, lower_y, UNIT_PITCH, OTA_INPUT_UNIT, OTA_TAIL, OTA_LOAD,
+                        lower=above_res, between=between, upper=middle, inputs=("r1_top", "vbe"),
+                        output="pg_ptat", bias="nb_tail")
 
-# OTA1 loads and the PMOS pair, each pair ABBA, gates facing down
-PMOS_Y = 59.2
-PMOS_SHIFT = 0.8
-top_ties = block.channel(70.0, ["vdd"])
-pmos = [("ota_diode", "ota_diode", 5), ("pg_ptat", "ota_diode", 5), ("pg_ptat", "ota_diode", 5),
-        ("ota_diode", "ota_diode", 5), ("vbe", "pg_core", 8), ("r1_top", "pg_core", 8),
-        ("r1_top", "pg_core", 8), ("vbe", "pg_core", 8)]
-for slot, (drain, gate, width) in enumerate(pmos):
-    unit = Mos(block, "pmos", slot * UNIT_PITCH + PMOS_SHIFT, PMOS_Y, width, 8, gate_below=True)
-    top_ties.stub("vdd", *unit.top(0))
+# cascodes XMC1/XMC2 in A B B A units
+x = loads.activ.right + 1.5
+for source, drain in [("m1", "vbe"), ("m2", "r1_top"), ("m2", "r1_top"), ("m1", "vbe")]:
+    unit = Mos(block, "pmos", x, lower_y, *CASCODE_UNIT, gate_below=True)
+    middle.stub(source, *unit.top(0))
     between.stub(drain, *unit.bottom(1))
-    between.stub(gate, *unit.gate)
+    between.stub("pcas", *unit.gate)
+    x += CASCODE_PITCH
+pmos_right = unit.activ.right
 
-# n-tap along the PMOS row, in one NWell with it
-pmos_right = 8 * UNIT_PITCH + PMOS_SHIFT
-block.place("ntap1", 0, 68.4, w=f"{pmos_right:g}u", l="1u")
-top_ties.stub("vdd", pmos_right - 0.6, 68.9)
-block.rect("NWell", -0.5, PMOS_Y - 0.6, pmos_right + 0.5, 69.9)
+# pair XM1/XM2 above, right-aligned with the cascodes
+pair = Pair(block, "pmos", pmos_right - Pair.width(block, "pmos", *PAIR), upper_y, *PAIR, gate_below=True)
+for index in pair.sources:
+    top_ties.stub("vdd", *pair.top(index))
+for side, net in (("a", "m1"), ("b", "m2")):
+    for index in pair.drains[side]:
+        middle.stub(net, *pair.bottom(index))
+middle.stub("pg_core", *pair.gate)
+
+# n-taps above each PMOS row, all in one NWell
+pmos_left = loads.activ.left
+block.place("ntap1", pmos_left, middle_tap_y, w=f"{pmos_right - pmos_left:g}u", l="1u")
+middle.stub("vdd", loads.strips[1], middle_tap_y + 0.5)
+block.place("ntap1", pair.activ.left, top_tap_y, w=f"{pair.activ.width():g}u", l="1u")
+top_ties.stub("vdd", pair.strips[1], top_tap_y + 0.5)
+block.rect("NWell", pmos_left - 0.5, lower_y - 0.6, pmos_right + 0.5, top_tap_y + 1.5)
 
 # OTA1 dominant-pole capacitor, top plate on vdd
-CAP_X, CAP_Y = 50.0, 42.0
-block.place("cmim", CAP_X, CAP_Y, w="18u", l="18u")
+CAP_X, CAP_Y = 50.0, 40.0
+block.place("cmim", CAP_X, CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
 block.via(3, CAP_X + 1.5, between.y["pg_ptat"])
 block.via(4, CAP_X + 1.5, between.y["pg_ptat"])
 between.reach("pg_ptat", CAP_X + 1.5)
-stack_x = CAP_X + 9.0
+stack_x = CAP_X + CAP_SIDE / 2
 block.place("via_stack", stack_x, top_ties.y["vdd"], b_layer="Metal3", t_layer="TopMetal1",
             vn_columns=2, vn_rows=2, vt2_columns=1, vt2_rows=1)
-block.rect("TopMetal1", stack_x - 1.0, CAP_Y + 9.0, stack_x + 1.0, top_ties.y["vdd"] + 1.0)
+block.rect("TopMetal1", stack_x - 1.0, CAP_Y + CAP_SIDE / 2, stack_x + 1.0, top_ties.y["vdd"] + 1.0)
 top_ties.reach("vdd", stack_x)
 
 # ports on the right edge
 RIGHT = pmos_right + 2.0
-for channel, net in [(top_ties, "vdd"), (between, "pg_ptat"), (between, "pg_core"),
-                     (between, "vbe"), (below_res, "r2_top"), (between, "nb_tail")]:
+for channel, net in [(top_ties, "vdd"), (middle, "pg_core"), (between, "pg_ptat"), (between, "pcas"),
+                     (between, "vbe"), (between, "nb_tail"), (below_res, "r2_top")]:
     channel.reach(net, RIGHT)
     block.port(net, RIGHT, channel.y[net])
 bottom_ties.reach("vss", RIGHT)

@@ -87,9 +87,17 @@ class Channel:
 
     def _check(self, net, x, low, high):
         # Stubs of two nets at nearly the same x would short on Metal2, so stop the build there.
+        # Two stubs of one net that close leave a notch between their pads, so fill it.
         for other, ox, olow, ohigh in self.stubs:
-            if other != net and abs(ox - x) < PAD + 0.22 and low < ohigh + PAD + 0.22 and olow < high + PAD + 0.22:
-                raise RuntimeError(f"{self.block.name}: stubs of {net} and {other} meet near x={x:.2f}")
+            if abs(ox - x) >= PAD + 0.22:
+                continue
+            if other != net:
+                if low < ohigh + PAD + 0.22 and olow < high + PAD + 0.22:
+                    raise RuntimeError(f"{self.block.name}: stubs of {net} and {other} meet near x={x:.2f}")
+            elif ox != x:
+                left, right = min(x, ox), max(x, ox)
+                self.block.rect("Metal2", left, max(low, olow) - PAD / 2, right, min(high, ohigh) + PAD / 2)
+                self.block.rect("Metal3", left, self.y[net] - PAD / 2, right, self.y[net] + PAD / 2)
         self.stubs.append((net, x, low, high))
 
     def reach(self, net, x):
@@ -215,3 +223,55 @@ class Mos:
 
     def bottom(self, index):
         return self.strips[index], self.activ.bottom + PAD / 2
+
+
+class Pair(Mos):
+    """Two MOS with one gate and one source on a shared diffusion, fingers in A B B A order.
+
+    The drains take the even strips, alternately A and B, and the odd strips are the common source, so
+    each device has `fingers` fingers (an even number) about the same centroid.
+    """
+
+    def __init__(self, block, kind, x, y, finger, l, fingers, gate_below=False):
+        if fingers % 2:
+            raise ValueError("a pair needs an even number of fingers per device")
+        super().__init__(block, kind, x, y, 2 * fingers * finger, l, ng=2 * fingers, gate_below=gate_below)
+        self.sources = range(1, len(self.strips), 2)
+        self.drains = {"a": range(0, len(self.strips), 4), "b": range(2, len(self.strips), 4)}
+
+    @staticmethod
+    def width(block, kind, finger, l, fingers):
+        """Activ width of such a pair before it is placed."""
+        cell = block.pcell(kind, w=f"{2 * fingers * finger:g}u", l=f"{l:g}u", ng=2 * fingers)
+        return cell.dbbox_per_layer(block.layer("Activ")).width()
+
+
+def ota(block, x, nmos_y, load_x, load_y, pitch, input_unit, tail, load, lower, between, upper,
+        inputs, output, bias):
+    """NMOS input pair in A B B A units with its tail, and the PMOS load pair above it, gates down.
+
+    `inputs` is (minus, plus), minus on the diode side. `input_unit` and `tail` are (w, l) and `load` is
+    (finger w, l, fingers per load). The channel `lower` takes ota_tail and vss, `between` the drains,
+    gates and bias, and `upper` vdd. Returns the right edge of the NMOS row and the load pair.
+    """
+    minus, plus = inputs
+    for slot, (drain, gate) in enumerate([("ota_diode", minus), (output, plus), (output, plus),
+                                          ("ota_diode", minus)]):
+        unit = Mos(block, "nmos", x + slot * pitch, nmos_y, *input_unit)
+        lower.stub("ota_tail", *unit.bottom(0))
+        between.stub(drain, *unit.top(1))
+        between.stub(gate, *unit.gate)
+
+    tail_device = Mos(block, "nmos", x + 4 * pitch, nmos_y, *tail)
+    lower.stub("ota_tail", *tail_device.bottom(0))
+    lower.stub("vss", *tail_device.bottom(1))
+    between.stub(bias, *tail_device.gate)
+
+    loads = Pair(block, "pmos", load_x, load_y, *load, gate_below=True)
+    for index in loads.sources:
+        upper.stub("vdd", *loads.top(index))
+    for side, net in (("a", "ota_diode"), ("b", output)):
+        for index in loads.drains[side]:
+            between.stub(net, *loads.bottom(index))
+    between.stub("ota_diode", *loads.gate)
+    return tail_device.activ.right, loads

@@ -1,61 +1,69 @@
-"""vbe_converter: OTA2, its loads and the R2 driver."""
+"""vbe_converter: OTA2, its loads and the cascoded R2 driver."""
 
 import sys
 
-from kit import Block, Mos
+from kit import Block, Mos, ota
+
+# device sizes in um: (w, l, ng) per device, (w, l) per unit, (finger w, l, fingers per device) for pairs
+OTA_INPUT_UNIT = (0.5, 8)
+OTA_TAIL = (1, 4)
+OTA_LOAD = (1.25, 2, 2)
+DRIVER = (80, 8, 4)
+CASCODE = (20, 2, 2)
+CAP_SIDE = 35
 
 block = Block("vbe_converter")
 
 UNIT_PITCH = 9.7
 NMOS_Y = 2.4
-PMOS_Y = 10.8
-PMOS_SHIFT = 0.8
+ROW_GAP = 1.0
+PMOS_X = 0.8
+CASCODE_X = 14.8
 
 below = block.channel(0.0, ["vss", "ota_tail"])
-between = block.channel(4.8, ["ota_diode", "pg_ctat", "r2_top", "vbe", "nb_tail", "pg_drive"])
-above = block.channel(23.2, ["vdd"])
+between = block.channel(4.8, ["ota_diode", "pg_ctat", "r2_top", "vbe", "nb_tail", "pcas"])
+lower_y = between.top + 1.2
+lower_top = lower_y + max(OTA_LOAD[0], CASCODE[0] / CASCODE[2])
+middle_tap_y = lower_top + ROW_GAP
+middle = block.channel(middle_tap_y + 1.4, ["vdd", "r2_cascode", "pg_drive"])
+upper_y = middle.top + 1.2
+top_tap_y = upper_y + DRIVER[0] / DRIVER[2] + ROW_GAP
+above = block.channel(top_tap_y + 1.6, ["vdd"])
 
-# OTA2 input pair (ABBA, 0.5 um units) and tail
-for slot, (drain, gate) in enumerate([("ota_diode", "r2_top"), ("pg_ctat", "vbe"),
-                                      ("pg_ctat", "vbe"), ("ota_diode", "r2_top")]):
-    unit = Mos(block, "nmos", slot * UNIT_PITCH, NMOS_Y, 0.5, 8)
-    below.stub("ota_tail", *unit.bottom(0))
-    between.stub(drain, *unit.top(1))
-    between.stub(gate, *unit.gate)
-
-tail = Mos(block, "nmos", 4 * UNIT_PITCH, NMOS_Y, 1, 4)
-below.stub("ota_tail", *tail.bottom(0))
-below.stub("vss", *tail.bottom(1))
-between.stub("nb_tail", *tail.gate)
+# OTA2 with its loads in the lower PMOS row
+nmos_right, loads = ota(block, 0.0, NMOS_Y, PMOS_X, lower_y, UNIT_PITCH, OTA_INPUT_UNIT, OTA_TAIL, OTA_LOAD,
+                        lower=below, between=between, upper=middle, inputs=("r2_top", "vbe"),
+                        output="pg_ctat", bias="nb_tail")
 
 # substrate tie below the NMOS row
-nmos_right = 4 * UNIT_PITCH + 4.68
 block.place("ptap1", 0, -1.8, w=f"{nmos_right:g}u", l="0.8u")
 below.stub("vss", 3.0, -1.4)
 
-# OTA2 loads (ABBA, 1.3 um units) and the R2 driver, gates facing down
-for slot, (drain, gate) in enumerate([("ota_diode", "ota_diode"), ("pg_ctat", "ota_diode"),
-                                      ("pg_ctat", "ota_diode"), ("ota_diode", "ota_diode")]):
-    unit = Mos(block, "pmos", slot * UNIT_PITCH + PMOS_SHIFT, PMOS_Y, 1.3, 8, gate_below=True)
-    above.stub("vdd", *unit.top(0))
-    between.stub(drain, *unit.bottom(1))
-    between.stub(gate, *unit.gate)
+# cascode XMCC in the lower row, drain in the middle
+cascode = Mos(block, "pmos", CASCODE_X, lower_y, *CASCODE, gate_below=True)
+middle.stub("r2_cascode", *cascode.top(0))
+middle.stub("r2_cascode", *cascode.top(2))
+between.stub("r2_top", *cascode.bottom(1))
+between.stub("pcas", *cascode.gate)
 
-driver = Mos(block, "pmos", 4 * UNIT_PITCH + PMOS_SHIFT, PMOS_Y, 20, 8, ng=2, gate_below=True)
-above.stub("vdd", *driver.top(0))
-above.stub("vdd", *driver.top(2))
-between.stub("r2_top", *driver.bottom(1))
-between.stub("pg_drive", *driver.gate)
+# driver XMC above it
+driver = Mos(block, "pmos", PMOS_X, upper_y, *DRIVER, gate_below=True)
+for index in range(0, len(driver.strips), 2):
+    above.stub("vdd", *driver.top(index))
+for index in range(1, len(driver.strips), 2):
+    middle.stub("r2_cascode", *driver.bottom(index))
+middle.stub("pg_drive", *driver.gate)
 
-# n-tap above the PMOS row, in one NWell with it
-pmos_right = driver.activ.right
-block.place("ntap1", 0, 21.6, w=f"{pmos_right:g}u", l="1u")
-above.stub("vdd", 3.0, 22.1)
-block.rect("NWell", -0.5, PMOS_Y - 0.6, pmos_right + 0.5, 23.1)
+# n-taps above each PMOS row, all in one NWell
+pmos_right = max(driver.activ.right, cascode.activ.right)
+block.place("ntap1", PMOS_X, middle_tap_y, w=f"{pmos_right - PMOS_X:g}u", l="1u")
+middle.stub("vdd", loads.strips[1], middle_tap_y + 0.5)
+block.place("ntap1", PMOS_X, top_tap_y, w=f"{pmos_right - PMOS_X:g}u", l="1u")
+above.stub("vdd", driver.strips[0], top_tap_y + 0.5)
+block.rect("NWell", PMOS_X - 0.5, lower_y - 0.6, pmos_right + 0.5, top_tap_y + 1.5)
 
 # OTA2 compensation capacitor, top plate on vdd
-CAP_SIDE = 35.0
-CAP_X, CAP_Y = pmos_right + 3.0, 21.0 - CAP_SIDE
+CAP_X, CAP_Y = max(nmos_right, pmos_right) + 3.0, -1.8
 block.place("cmim", CAP_X, CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
 block.via(3, CAP_X + 1.5, between.y["pg_ctat"])
 block.via(4, CAP_X + 1.5, between.y["pg_ctat"])
@@ -68,8 +76,8 @@ above.reach("vdd", stack_x)
 
 # ports on the right edge
 RIGHT = CAP_X + CAP_SIDE + 2.0
-for channel, net in [(above, "vdd"), (below, "vss"), (between, "vbe"), (between, "r2_top"),
-                     (between, "pg_ctat"), (between, "pg_drive"), (between, "nb_tail")]:
+for channel, net in [(above, "vdd"), (middle, "pg_drive"), (between, "pg_ctat"), (between, "pcas"),
+                     (between, "vbe"), (between, "r2_top"), (between, "nb_tail"), (below, "vss")]:
     channel.reach(net, RIGHT)
     block.port(net, RIGHT, channel.y[net])
 

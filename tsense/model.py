@@ -313,6 +313,8 @@ def save(path, sensor, found, result, trim):
         "points": {f"{temp:g}": {name: [list(pair) for pair in found["points"][temp][name]] for name in ("ptat", "flat")}
                    for temp in GRID},
         "transistor": {f"{temp:g}": x for temp, x in found["transistor"].items()},
+        "vdd": sensor.bias.vdd,
+        "currents": {f"{temp:g}": [found["frames"][temp]["i_ptat"], found["frames"][temp]["i_flat"]] for temp in GRID},
     }
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 

@@ -1,22 +1,12 @@
 tsense bias loop stability, Middlebrook double injection
 
 .include $ROOT/circuits/tsense.spice
+.include $ROOT/benches/bias_rings.inc
 
 * supply
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
 
-* bias generator with both loops opened at their port pairs, each joined again by a probe
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat pg_ptat pg_core pg_ctat pg_drive tsense_bias_open
-Vprobe_core pg_ptat pg_core dc 0 ac 0
-Vprobe_converter pg_ctat pg_drive dc 0 ac 0
-
-* ring inputs
-Vmeter_ptat i_ptat i_ptat_ring 0
-Vmeter_flat i_flat i_flat_ring 0
-Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
-
-* current injection beside each probe, on the gate side
+* current injection beside each probe of the include, on the gate side
 Iinject_core 0 pg_core dc 0 ac 0
 Iinject_converter 0 pg_drive dc 0 ac 0
 

@@ -1,17 +1,10 @@
 tsense start-up from a 10 us supply ramp, with the rings oscillating
 
 .include $ROOT/circuits/tsense.spice
+.include $ROOT/benches/bias_rings.inc
 
 * supply, ramped from zero
 Vsupply supply 0 pwl(0 0 10u {vdd})
-Rsupply supply vdd 1
-
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
-
-* ring rails, metered where they leave the pi filters
-Vmeter_ptat i_ptat i_ptat_ring 0
-Vmeter_flat i_flat i_flat_ring 0
-Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
 
 * ring kick
 * The reference run starts from the operating point at full VDD, where each ring sits at its balanced
@@ -19,7 +12,9 @@ Xrings vdd 0 i_ptat_ring i_flat_ring pbias_ptat pbias_flat clk_ptat clk_flat tse
 .ic v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0
 
 .control
-save v(supply) i(Vmeter_ptat) i(Vmeter_flat) v(xbias.xloops.xmirror.pgf_ptat) v(xbias.xloops.xmirror.pgf_ctat)
+* reltol 1e-3 moved the slowest settling time by 0.5 us (slow, -20 C) and ran three times faster
+option reltol=1e-3
+save v(supply) i(Vmeter_ptat) i(Vmeter_flat) v(xbias.xmirror.pgf_ptat) v(xbias.xmirror.pgf_ctat)
 
 * ramp run
 tran 5n 21u
@@ -34,8 +29,8 @@ alter @vsupply[pwl] = [ 0 $&vfull 10u $&vfull ]
 * linearize takes its grid from the last transient, so it must come before the reference run.
 let charge_area_ptat = integ(integ(i(Vmeter_ptat)))
 let charge_area_flat = integ(integ(i(Vmeter_flat)))
-let gate_ptat = v(xbias.xloops.xmirror.pgf_ptat)
-let gate_ctat = v(xbias.xloops.xmirror.pgf_ctat)
+let gate_ptat = v(xbias.xmirror.pgf_ptat)
+let gate_ctat = v(xbias.xmirror.pgf_ctat)
 linearize charge_area_ptat charge_area_flat gate_ptat gate_ctat
 wrdata startup_currents.dat charge_area_ptat charge_area_flat gate_ptat gate_ctat
 
@@ -47,8 +42,8 @@ tran 5n 5u
 let ref_end = time[length(time) - 1]
 let charge_area_ptat = integ(integ(i(Vmeter_ptat)))
 let charge_area_flat = integ(integ(i(Vmeter_flat)))
-let gate_ptat = v(xbias.xloops.xmirror.pgf_ptat)
-let gate_ctat = v(xbias.xloops.xmirror.pgf_ctat)
+let gate_ptat = v(xbias.xmirror.pgf_ptat)
+let gate_ctat = v(xbias.xmirror.pgf_ctat)
 linearize charge_area_ptat charge_area_flat gate_ptat gate_ctat
 
 * reference values, triangle means averaged over 4 us to 5 us

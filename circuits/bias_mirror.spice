@@ -2,8 +2,8 @@
 .subckt bias_mirror vdd vss pg_ptat pg_ctat pcas i_ptat i_flat pbias_ptat pbias_flat nb_tail
 
 * gate filters
-* 26u (about 85k) on the PTAT line: the line also carries the copies' gates and both buffer bias
-* lines, and at 77u it settled with about 3 us, which set the start-up time at slow, -20 C
+* 26u (about 85k) on the PTAT line: at 77u it settled with about 3 us, which set the start-up
+* time at slow, -20 C
 XRF_ptat pg_ptat pgf_ptat vss rhigh w=0.5u l=26u
 XCF_ptat vdd pgf_ptat cap_cmim w=52u l=52u
 XRF_ctat pg_ctat pgf_ctat vss rhigh w=0.5u l=34u

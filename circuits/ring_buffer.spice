@@ -6,8 +6,10 @@
 * stage each time mid swings, and at 0.5u the ring's f(2.5 uA)/f(1.5 uA) moved 0.06% over the supply
 * range at the fast corner, twice as much as at 0.3u.
 XMin mid in vss vss sg13_lv_nmos w=0.3u l=0.5u
-* 1.4u/10u on its own filtered copy of pcas: 1.4 times the pcas diode, about 0.4 uA at 25 C
-XMload mid pbias vdd vdd sg13_lv_pmos w=1.4u l=10u
+* 0.7u/5u on its own filtered copy of pcas: 1.4 times the pcas diode's W/L, about 0.4 uA at 25 C.
+* A short gate holds little channel charge. At 1.4u/10u the loads' gates pulled pcas down by 8 mV when
+* the buffers started, which moved the copies' current by about 0.2% for microseconds.
+XMload mid pbias vdd vdd sg13_lv_pmos w=0.7u l=5u
 
 * skewed inverter
 * Strong NMOS and weak PMOS put its threshold low, because mid falls fast through XMin and rises

@@ -202,3 +202,79 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_bench(tmp_path, "supply", [(50e6, 40e6), (50.5e6, 40e6)], [1.08, 1.32])
     assert measure.main(["supply"]) == 0
     assert f"shift_c = {400 * np.log(1.01):.4g}" in capsys.readouterr().out
+
+
+def psrr_means(ptat=(1.0e-6, 0.001), flat=(1.2e-6, -0.0005), supplies=(1.08, 1.32)):
+    """Window means of a settled run: each ring's low-end current and its fractional move to the high end."""
+    means = {"low_vdd": supplies[0], "high_vdd": supplies[1]}
+    for ring, (current, move) in (("ptat", ptat), ("flat", flat)):
+        ends = {"low": current, "high": current * (1 + move / 2) / (1 - move / 2)}
+        for end, value in ends.items():
+            for window in "ab":
+                means[f"{end}_{ring}_copy_{window}"] = value
+                means[f"{end}_{ring}_meter_{window}"] = value
+    return means
+
+
+def write_means(path, means):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in means.items()))
+
+
+def test_psrr_known_answer():
+    figures, notes = measure.psrr(psrr_means())
+    assert figures["ptat_dc_db"] == pytest.approx(46.02, abs=0.01)
+    assert figures["flat_dc_db"] == pytest.approx(52.04, abs=0.01)
+    assert figures["ptat_move_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["flat_move_pct"] == pytest.approx(-0.05, rel=1e-6)
+    assert figures["move_difference_pct"] == pytest.approx(0.15, rel=1e-6)
+    assert len(notes) == 4
+
+
+def test_psrr_needs_a_low_and_a_high_end():
+    with pytest.raises(MeasurementError):
+        measure.psrr(psrr_means(supplies=(1.32, 1.08)))
+
+
+def test_psrr_fails_on_windows_or_meters_that_disagree():
+    for name in ("low_ptat_copy_b", "high_flat_meter_b", "low_flat_meter_a", "high_ptat_copy_a"):
+        for error in (2e-4, -2e-4):
+            means = psrr_means()
+            means[name] *= 1 + error
+            with pytest.raises(MeasurementError):
+                measure.psrr(means)
+    means = psrr_means()
+    means["low_ptat_meter_a"] *= 1 + 0.5e-4
+    assert measure.psrr(means)[0]["ptat_dc_db"] == pytest.approx(46.02, abs=0.01)
+
+
+def test_psrr_fails_without_its_means(tmp_path):
+    means = psrr_means()
+    del means["high_flat_meter_b"]
+    with pytest.raises(MeasurementError):
+        measure.psrr(means)
+    path = tmp_path / "psrr.values"
+    with pytest.raises(MeasurementError):
+        measure.read_means(path)
+    path.write_text("low_vdd = 1.08\nlow_ptat_copy_a 1e-6\n")
+    with pytest.raises(MeasurementError):
+        measure.read_means(path)
+    path.write_text("low_vdd = 1.08\nlow_ptat_copy_a = nan\n")
+    with pytest.raises(MeasurementError):
+        measure.read_means(path)
+    path.write_text("")
+    with pytest.raises(MeasurementError):
+        measure.read_means(path)
+
+
+def test_psrr_main_prints_figures_only_when_settled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["psrr"]) == 1
+    write_means(tmp_path / "psrr.values", psrr_means())
+    assert measure.main(["psrr"]) == 0
+    out = capsys.readouterr().out
+    assert "ptat_dc_db = 46.02" in out and "flat_move_pct = -0.05" in out
+    means = psrr_means()
+    means["high_ptat_copy_b"] *= 1.0003
+    write_means(tmp_path / "psrr.values", means)
+    assert measure.main(["psrr"]) == 1
+    assert "_dc_db" not in capsys.readouterr().out

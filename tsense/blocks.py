@@ -1,10 +1,12 @@
 """Block benches that the model is built from: the bias generator with its rings, and both ring instances."""
 
+from .spice import ROOT
 from .waveform import MeasurementError, frequency, ratio, read_table, rising_edges
 
 # One ring on its fed rail as in bias_mirror: the bench current with a copy's output resistance of
 # about 20 MOhm, raised by what that resistance takes so that the ring gets exactly the current asked,
-# and the rail's 3 pF. The buffer's bias line comes from a PMOS diode of the copies' size.
+# and the rail's 3 pF. The buffer's bias line comes from a pcas diode at the ring current over 4.5, as
+# the mirror bank's pcas branch runs beside the copies.
 RING = """
 .param source_ua = {current_ua}
 Vsupply supply 0 {vdd}
@@ -15,8 +17,8 @@ Vmeter vring_source vring 0
 XCrail vring 0 cap_cmim w=45u l=45u
 Xring vring 0 ring starved_ring
 Xbuffer vdd 0 ring clk pbias ring_buffer
-XMbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=8u ng=2
-Ibias pbias 0 {current_ua}u
+XMbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=10u
+Ibias pbias 0 {{{current_ua}u/4.5}}
 Cpin clk 0 5f
 .ic v(ring)=0 v(vring)=0.5
 .control
@@ -66,8 +68,8 @@ RAIL_GUESS = 0.45
 # meter sits between the rail capacitor and the ring, so its mean is the ring's own current in each
 # window even while the rail still moves, and the first window waits 0.6 us for the rail to come
 # within a few millivolts of its level, so the ring's own rail capacitance takes no share. Both
-# buffers take their bias line from a PMOS diode of the PTAT copy's size, as pbias_ptat and
-# pbias_flat both come from the PTAT gate line.
+# buffers take their bias line from one pcas diode at the PTAT current over 4.5, as pbias_ptat and
+# pbias_flat both come from pcas.
 RINGS = """
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
@@ -79,8 +81,8 @@ Ifeed_flat vdd feed_flat pwl(0 {flat_a}u 1u {flat_a}u 1.01u {flat_b}u)
 Rsource_flat vdd feed_flat 20meg
 XCrail_flat feed_flat 0 cap_cmim w=45u l=45u
 Vmeter_flat feed_flat rail_flat 0
-XMbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=8u ng=2
-Ibias pbias 0 {bias}u
+XMbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=10u
+Ibias pbias 0 {{{bias}u/4.5}}
 Xrings vdd 0 rail_ptat rail_flat pbias pbias clk_ptat clk_flat tsense_rings
 Cpin_ptat clk_ptat 0 5f
 Cpin_flat clk_flat 0 5f
@@ -117,24 +119,20 @@ echo "flat_b_v = $&rail_flat_b"
 """
 RING_WINDOWS = ((0.6e-6, 1.0e-6), (1.2e-6, 1.6e-6))
 RING_STEP = 1.1
+BIAS_RINGS = ROOT / "benches" / "bias_rings.inc"
 
 # The bias generator loaded by both running rings, which is the whole analog circuit with the two
-# currents metered where they leave the pi filters. Each rail and each copy's drain starts at its
-# running level from the ring bench and the operating point: from 0.5 V the flat rail took about
-# 2 us to settle at 100 C and its current read 0.7% high meanwhile. The means are taken over
-# 0.3 us to 0.8 us, and a long run also writes the clock edges for a transistor reading over the 5 us
-# window from 0.5 us.
+# currents metered where they leave the pi filters, wired by the include that the benches share. The
+# include leaves the top level out, since the simulator's netlist already has it. Each rail and each
+# copy's drain starts at its running level from the ring bench and the operating point: from 0.5 V
+# the flat rail took about 2 us to settle at 100 C and its current read 0.7% high meanwhile. The
+# means are taken over 0.3 us to 0.8 us, and a long run also writes the clock edges for a transistor
+# reading over the 5 us window from 0.5 us.
 FRAME = """
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat tsense_bias
-Vmeter_ptat i_ptat rail_ptat 0
-Vmeter_flat i_flat rail_flat 0
-Xrings vdd 0 rail_ptat rail_flat pbias_ptat pbias_flat clk_ptat clk_flat tsense_rings
-Cpin_ptat clk_ptat 0 5f
-Cpin_flat clk_flat 0 5f
+.include {bias_rings}
 .ic v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0 v(i_ptat)={rail_ptat} v(i_flat)={rail_flat}
-+ v(xbias.xloops.xmirror.ptat_drain)={drain_ptat} v(xbias.xloops.xmirror.flat_drain)={drain_flat}
++ v(xbias.xmirror.ptat_drain)={drain_ptat} v(xbias.xmirror.flat_drain)={drain_flat}
 .control
 option temp = {temp}
 option reltol = 1e-3
@@ -237,7 +235,8 @@ def running_rail(points, current):
 def frame(simulator, temp, vdd, stop_us, tag, rails, drops):
     """Bias currents and rail levels with the rings running, from rails and drains at their running level."""
     table = f"frame_{tag}.dat"
-    body = FRAME.format(vdd=vdd, temp=temp, stop=stop_us, table=table, rail_ptat=rails[0], rail_flat=rails[1],
+    body = FRAME.format(vdd=vdd, temp=temp, stop=stop_us, table=table, bias_rings=BIAS_RINGS,
+                        rail_ptat=rails[0], rail_flat=rails[1],
                         drain_ptat=rails[0] + drops[0], drain_flat=rails[1] + drops[1])
     figures = simulator.run(f"frame at {temp} C, {vdd} V", body)
     result = _positive({name: _figure(figures, key, "frame") * scale

@@ -1,8 +1,9 @@
-"""Figures of the whole-circuit benches, from the clock edges that their decks write.
+"""Figures of the whole-circuit benches, from the clock edges and window means that their decks write.
 
 Run by signoff after a deck, in the deck's run folder: python3 -m tsense.measure BENCH
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -77,13 +78,109 @@ def ripple(values, found, trim, temp):
 
 FIGURES = {"conversion": conversion, "supply": supply, "ripple": ripple}
 
+# DC supply rejection from two settled states
+AGREEMENT = 1e-4
+RINGS = ("ptat", "flat")
+SUPPLY_ENDS = ("low", "high")
+
+
+def read_means(path):
+    """Lines of 'name = value', as ngspice's print writes them."""
+    means = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=":
+            raise MeasurementError(f"{path}: unparsed line {line!r}")
+        try:
+            value = float(parts[2])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unparsed value in {line!r}") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: non-finite value in {line!r}")
+        means[parts[0]] = value
+    if not means:
+        raise MeasurementError(f"{path} holds no means")
+    return means
+
+
+def _mean(means, name):
+    if name not in means:
+        raise MeasurementError(f"psrr.values lacks {name}")
+    return means[name]
+
+
+def settled_currents(means):
+    """Each ring's copy current at each supply end, once both windows and both meters agree.
+
+    Returns ({ring: {end: current}}, notes). The copy's mean over the second window is the current.
+    """
+    currents = {ring: {} for ring in RINGS}
+    notes = []
+    for ring in RINGS:
+        for end in SUPPLY_ENDS:
+            copy = [_mean(means, f"{end}_{ring}_copy_{window}") for window in "ab"]
+            meter = [_mean(means, f"{end}_{ring}_meter_{window}") for window in "ab"]
+            if min(copy + meter) <= 0:
+                raise MeasurementError(f"the {ring} current at the {end} supply end is not positive")
+            windows = {"the copy's two windows": copy[1] / copy[0] - 1,
+                       "the meter's two windows": meter[1] / meter[0] - 1}
+            meters = {"meter and copy in the first window": meter[0] / copy[0] - 1,
+                      "meter and copy in the second window": meter[1] / copy[1] - 1}
+            for what, spread in (windows | meters).items():
+                if not abs(spread) <= AGREEMENT:
+                    raise MeasurementError(f"{ring} at the {end} supply end: {what} differ by {100 * spread:+.4f}%, "
+                                           f"more than {100 * AGREEMENT:g}%")
+            notes.append(f"{ring} at {_mean(means, f'{end}_vdd'):.3f} V: windows agree to "
+                         f"{100 * max(map(abs, windows.values())):.4f}%, meter and copy to "
+                         f"{100 * max(map(abs, meters.values())):.4f}%")
+            currents[ring][end] = copy[1]
+    return currents, notes
+
+
+def psrr(means):
+    """Fractional DC supply rejection of i_ptat and i_flat between the two supply ends."""
+    low, high = (_mean(means, f"{end}_vdd") for end in SUPPLY_ENDS)
+    if not 0 < low < high:
+        raise MeasurementError(f"the supply ends are {low:g} V and {high:g} V, not a low and a high end")
+    supply_move = (high - low) / ((high + low) / 2)
+    currents, notes = settled_currents(means)
+    figures, moves = {}, {}
+    for ring in RINGS:
+        current_low, current_high = (currents[ring][end] for end in SUPPLY_ENDS)
+        moves[ring] = (current_high - current_low) / ((current_high + current_low) / 2)
+        if moves[ring] == 0:
+            raise MeasurementError(f"the {ring} current did not move at all, which no settled run gives")
+        figures[f"{ring}_dc_db"] = 20 * math.log10(supply_move / abs(moves[ring]))
+    for ring in RINGS:
+        figures[f"{ring}_move_pct"] = 100 * moves[ring]
+    figures["move_difference_pct"] = 100 * (moves["ptat"] - moves["flat"])
+    return figures, notes
+
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in FIGURES:
-        print(f"usage: python3 -m tsense.measure {{{'|'.join(FIGURES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in (*FIGURES, "psrr"):
+        print(f"usage: python3 -m tsense.measure {{{'|'.join((*FIGURES, 'psrr'))}}}", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "psrr":
+        try:
+            figures, notes = psrr(read_means(folder / "psrr.values"))
+        except MeasurementError as error:
+            print(f"measure psrr: {error}", file=sys.stderr)
+            return 1
+        for note in notes:
+            print(f"# {note}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     try:
         trim = reading.load(TRIM)
         temp = bench_temperature()

@@ -24,3 +24,21 @@ None reaches 1 nA, and each longer or stacked device also weakens the injection 
 timing needs. The remedies left are a device with a higher threshold for the injection, or a matched
 off device on OTA1's diode side so that the mirror cancels the leak, which changes the drawn core. The
 row stays in the pending list with the drawn design's 7.42 nA.
+
+## The fix: injection sources lifted once released
+
+The injection devices (now three, on pg_ptat, pg_ctat and pcas) keep their 0.5u/4u size, but their
+sources sit on a node of their own. While kick is high, a 2u/1u NMOS on kick ties that node to vss, so the
+injection is as strong as before. Once released, a 1u/8u PMOS on pg_ptat (about I_P/64) lifts it into a
+0.3u/8u NMOS diode, which holds it at 0.18 V (fast, 100 C) to 0.31 V (slow, -20 C). The injection gates
+then sit that far below their sources, and the leak falls by about a decade per 0.1 V. The node is not
+nb_tail, because injection current would lift nb_tail and release the start-up before the core conducts.
+
+| Corner | Released pull, largest of the three lines |
+|---|---|
+| typical | 0.0020 nA |
+| slow | 0.00027 nA |
+| fast | 0.0118 nA |
+
+These figures are from `signoff run signoff/startup.toml` on the drawn start-up, extracted, where the
+row now takes the largest of the three lines' pulls. The schematic gave the same figures to two digits.

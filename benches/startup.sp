@@ -12,8 +12,6 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 .ic v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0
 
 .control
-* reltol 1e-3 moved the slowest settling time by 0.5 us (slow, -20 C) and ran three times faster
-option reltol=1e-3
 save v(supply) i(Vmeter_ptat) i(Vmeter_flat) v(xbias.xmirror.pgf_ptat) v(xbias.xmirror.pgf_ctat)
 
 * ramp run

@@ -280,9 +280,8 @@ Fourth review: the built design and its three missed rows
 ---------------------------------------------------------
 
 The landed design was read as built, its CI was rerun on a clean clone, and trial operating points of
-the bias generator were run beside it. Rows 5, 7, 9 and 10 concern the conversion logic and are built.
-Rows 1 to 4, 6 and 8 concern the bias generator, the start-up and their benches, which are not reworked
-yet, so each stands in ``signoff/pending`` under the key in its last column.
+the bias generator were run beside it. Rows 5, 7, 9 and 10 concern the conversion logic. Rows 1 to 4, 6
+and 8 concern the bias generator, the start-up and their benches, and were built after the logic.
 
 .. list-table::
    :header-rows: 1
@@ -298,27 +297,37 @@ yet, so each stands in ``signoff/pending`` under the key in its last column.
        -20 C (VSD near 0.34 V), so their gds/I is twice a copy's, and every copy takes the loop's
        correction as an error. psrr_ptat_dc read 33.2 dB.
      - high
-     - References and copies cascoded alike on one line pcas, four times wider. Not built yet.
-     - ``bias_cascodes`` and ``tsense:spec:psrr_ptat_dc``, ``tsense:spec:psrr_flat_dc``
+     - References and copies cascoded alike on one line pcas: lower devices at 64u/8u per I_P, cascodes
+       at 16u/2u per I_P. The buffers' loads moved off the PTAT copy gate line onto pcas, because their
+       start kicked the copies (note "Cascoded references and copies on one line pcas").
+     - psrr bench (psrr_ptat_dc, psrr_flat_dc) at every corner and both temperature ends, with the core,
+       converter and start-up extracted; psrr_ac bench (own row cascode_vsd_spread) and its planted
+       fault, a cascode gate on the wrong line
    * - 2
      - The released start-up passes 7.4 nA into pg_ptat at fast, 100 C, about 1.5 C of reading at the
        hot end, which a two-point trim does not remove.
      - high
-     - Injection devices held below threshold once released. Not built yet.
-     - ``startup:spec:released_pull``
+     - The injection sources sit on a node of their own, tied to vss while injecting and lifted to
+       0.18 V to 0.31 V by a small copy of I_P once released. The pull is 0.012 nA at fast, 100 C.
+     - start-up configuration (released_pull, the largest pull on pg_ptat, pg_ctat and pcas, extracted);
+       the datasheet's error budget
    * - 3
      - The psrr bench takes DC 3.5 us after the supply step while i_ptat still drifts, and meters the
        ring's switching current over windows that hold no whole number of periods.
      - medium
-     - DC from two settled states, metered at the copies' drains, with agreement checks. Not built
-       yet.
-     - ``psrr_settled_states``
+     - Each supply end runs from its own running level (rails held and stepped to the ring's level,
+       then released). DC is the copy's channel current and the ring's current over whole periods, and
+       no figure is printed unless two windows and the two meters agree within 0.01%.
+     - psrr bench and its post script (``python3 -m tsense.measure psrr``), with known-answer tests in
+       tests/test_measure.py
    * - 4
      - The whole-circuit frame starts both rails at 0.5 V, so at 100 C part of the 5 us window holds
        the flat rail settling.
      - medium
-     - Every rail and gate line starts at its running level. Not built yet.
-     - ``frame_running_start``
+     - The whole-circuit frame holds both rails at a level found by a short prelude and lets them go
+       at the start, so the gate lines and the copies' drains start at their running level with them
+       (note "The whole-circuit frame starts at its running level").
+     - ``make frame-start`` (X against a changed start, at most 0.01%); reading_typical; model_agreement
    * - 5
      - Five registers and three clock gates ran at the ring rate for the handshake, and power_logic read
        76.9 uW.
@@ -335,8 +344,11 @@ yet, so each stands in ``signoff/pending`` under the key in its last column.
      - A pcas diode at lower current density than the cascodes runs the bias generator down to zero
        once the start-up releases.
      - high
-     - A long, narrow pcas diode at much higher density, or an rhigh drop. Not built yet.
-     - ``bias_cascodes``
+     - A long, narrow pcas diode (1u/10u) at about 25 times the cascodes' density, sunk by a copy of the
+       tail bias. pcas sits 0.55 V to 0.68 V below vdd, and the start-up pulls it low until the core
+       conducts.
+     - startup bench at every corner and both temperature ends; psrr_ac bench (cascode_vsd_spread,
+       lower devices' VSD 11 mV to 22 mV apart in the schematic); ``make crossings``
    * - 7
      - The power table could not close, and the clk domain's registers were not counted.
      - medium
@@ -347,8 +359,9 @@ yet, so each stands in ``signoff/pending`` under the key in its last column.
      - A matched released device on each OTA's diode side cancels the leakage only to the pair's
        mismatch, and a source node on nb_tail would release the start-up early.
      - medium
-     - Injection sources on a node of their own. Not built yet.
-     - ``startup:spec:released_pull``
+     - Injection sources on a node of their own, tied to vss by a 2u/1u NMOS on kick and lifted by a
+       1u/8u PMOS copy of I_P into a 0.3u/8u NMOS diode once released.
+     - start-up configuration (released_pull); startup bench at slow, -20 C
    * - 9
      - A PTAT ring that stops after 80% of the window at fast, 100 C gives a code in the legal range
        with no timeout.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 BLOCK_CONFIGS := signoff/dvbe_core.toml signoff/vbe_converter.toml signoff/startup.toml
 
-.PHONY: all setup reading trim model tolerance crossings layout-rules test signoff check clean
+.PHONY: all setup reading trim model tolerance frame-start crossings layout-rules test signoff check clean
 
 all: rtl layout
 
@@ -41,6 +41,10 @@ model: setup
 # solver settings against a tight run, whole circuit at the fast corner
 tolerance: setup
 	$(PYTHON) -m tsense.tolerance --folder build/tolerance
+
+# X of the whole-circuit frame with its rails started off their running level, typical 100 C and slow -20 C
+frame-start: setup
+	$(PYTHON) -m tsense.frame_start --folder build/frame_start
 
 # each block's shortest bench at the corner crossings, outside CI; doc/crossings.md is generated
 crossings: setup layout

@@ -1,25 +1,94 @@
 * tsense reading shift with 50 mV peak-to-peak 10 MHz square ripple on VDD
 .include $ROOT/benches/frame.inc
 
+* The ripple is two pulse trains that both sit at 0 before the run, so that the operating point, and
+* with it every gate line, starts at the mean supply rather than 25 mV below it.
 Vsupply quiet 0 {vdd}
-Vripple supply quiet pulse(-25m 25m 0 1n 1n 49n 100n)
+Vripple_high middle quiet pulse(0 25m 0 1n 1n 49n 100n)
+Vripple_low supply middle pulse(0 -25m 50n 1n 1n 49n 100n)
 
 .csparam vdd_level={vdd}
 
 .control
-* reltol 1e-3 with a 100 ps maximum step keeps X within 0.01% of a tight run (make tolerance)
+* reltol 1e-3 with a 100 ps maximum step puts X 0.025% below a tight run at fast, 100 C (make tolerance)
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-save v(clk_ptat) v(clk_flat)
+save v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
 echo "runs 2" > ripple.values
+let half = vdd_level / 2
+let level_ptat = 0.47
+let level_flat = 0.47
+let prior_level_ptat = level_ptat
+let prior_level_flat = level_flat
+let prior_current_ptat = 0
+let prior_current_flat = 0
+let power_ptat = 4
+let power_flat = 4
 
 * quiet supply first
-alter @vripple[pulse] = [ 0 0 0 1n 1n 49n 100n ]
+alter @vripple_high[pulse] = [ 0 0 0 1n 1n 49n 100n ]
+alter @vripple_low[pulse] = [ 0 0 50n 1n 1n 49n 100n ]
+
+* running rails
+* Short runs with the rails held, until a step moves neither rail by 2 mV, six runs at most. A step
+* takes the ring's current as the rail to the power last seen between two runs 1 mV apart or more,
+* at first the fourth power. Each mean runs between two rising clock edges on the integral of the
+* current, because a plain average from one edge to the other took the current at the nearest time
+* points and scattered by 0.05%. The counters live in the constant plot, so that they outlive each
+* run's plot.
+setplot const
+let held_runs = 0
+let moved = 1
+alter vhold_search dc = 1
+while moved > 2e-3
+  if held_runs >= 6
+    echo "Error: the running rails still moved by $&moved V after $&held_runs held runs"
+    break
+  end
+  let held_runs = held_runs + 1
+  alter vhold_ptat dc = $&level_ptat
+  alter vhold_flat dc = $&level_flat
+  tran 50p 120n 0 100p
+  let moved = 0
+  foreach ring ptat flat
+    meas tran first when v(clk_$ring)=$&half rise=1 td=20n
+    meas tran last when v(clk_$ring)=$&half rise=last
+    let charge = integ(i(vmeter_$ring))
+    let surplus = integ(i(vhold_$ring))
+    meas tran charge_first find charge at=$&first
+    meas tran charge_last find charge at=$&last
+    meas tran surplus_first find surplus at=$&first
+    meas tran surplus_last find surplus at=$&last
+    let current = (charge_last - charge_first) / (last - first)
+    let excess = (surplus_last - surplus_first) / (last - first)
+    if abs(level_$ring - prior_level_$ring) > 1e-3
+      let power_$ring = ln(current / prior_current_$ring) / ln(level_$ring / prior_level_$ring)
+    end
+    let next = level_$ring * (1 + excess / current)^(1 / power_$ring)
+    if abs(next - level_$ring) > moved
+      let moved = abs(next - level_$ring)
+    end
+    let prior_current_$ring = current
+    let prior_level_$ring = level_$ring
+    let level_$ring = next
+  end
+end
+alter vhold_search dc = 0
+alter vhold_ptat dc = $&level_ptat
+alter vhold_flat dc = $&level_flat
+echo "held_runs = $&held_runs"
+echo "rail_ptat_v = $&level_ptat"
+echo "rail_flat_v = $&level_flat"
+
 tran 50p 5.5u 0 100p
 wrdata ripple1.dat v(clk_ptat) v(clk_flat)
 
-alter @vripple[pulse] = [ -25m 25m 0 1n 1n 49n 100n ]
+* The rippled run starts from the quiet rails. Held runs cannot average over whole ring periods and
+* whole ripple periods at once, and the rippled rails settled 0.02 mV from the quiet ones at the fast
+* corner, 100 C.
+alter @vripple_high[pulse] = [ 0 25m 0 1n 1n 49n 100n ]
+alter @vripple_low[pulse] = [ 0 -25m 50n 1n 1n 49n 100n ]
 tran 50p 5.5u 0 100p
 wrdata ripple2.dat v(clk_ptat) v(clk_flat)
 

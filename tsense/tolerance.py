@@ -11,39 +11,21 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .spice import ROOT, Simulator
+from . import frame_start
+from .spice import CORNERS, Simulator
 from .waveform import MeasurementError, ratio, read_table
 
 # (reltol, maximum step); the first is the reference
 SETTINGS = (("1e-5", "20p"), ("1e-4", "100p"), ("1e-4", "200p"), ("1e-3", "100p"), ("1e-3", "200p"),
             ("1e-3", "500p"))
 
-DECK = """
-{frame}
-Vsupply supply 0 {vdd}
-.option reltol={reltol}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk_ptat) v(clk_flat)
-tran 50p 5.5u 0 {step}
-wrdata clocks.dat v(clk_ptat) v(clk_flat)
-.endc
-"""
 
-
-def frame():
-    """The whole-circuit frame, without its include of the top level that the simulator already has."""
-    text = (ROOT / "benches" / "frame.inc").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
-
-
-def one(folder, reltol, step, vdd):
+def one(folder, running, reltol, step):
     simulator = Simulator.at_corner(Path(folder) / f"reltol{reltol}_step{step}", "fast")
-    simulator.header = simulator.header.replace("reltol=1e-4 ", "")
     started = time.time()
-    simulator.run(f"tolerance {reltol} {step}", DECK.format(frame=frame(),
-                                                               vdd=vdd, reltol=reltol, step=step))
+    simulator.run(f"tolerance {reltol} {step}",
+                  frame_start.deck("running", running, "fast", CORNERS["fast"]["temp"], reltol, step))
+    vdd = CORNERS["fast"]["vdd"]
     table = read_table(simulator.folder / "clocks.dat")
     x, f_ptat, f_flat = ratio(table, "v(clk_ptat)", "v(clk_flat)", vdd / 2, 0.5e-6, 5.5e-6)
     return {"reltol": reltol, "step": step, "x": x, "f_ptat_mhz": f_ptat / 1e6, "f_flat_mhz": f_flat / 1e6,
@@ -56,8 +38,9 @@ def main(argv):
     parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args(argv)
     try:
+        running = frame_start.running_start()
         with ThreadPoolExecutor(args.workers) as pool:
-            rows = list(pool.map(lambda setting: one(args.folder, *setting, 1.32), SETTINGS))
+            rows = list(pool.map(lambda setting: one(args.folder, running, *setting), SETTINGS))
     except MeasurementError as error:
         print(f"tolerance: {error}", file=sys.stderr)
         return 1

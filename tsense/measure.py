@@ -85,26 +85,11 @@ SUPPLY_ENDS = ("low", "high")
 
 
 def read_means(path):
-    """Lines of 'name = value', as ngspice's print writes them."""
-    means = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    for line in lines:
-        if not line.strip():
-            continue
-        parts = line.split()
-        if len(parts) != 3 or parts[1] != "=":
-            raise MeasurementError(f"{path}: unparsed line {line!r}")
-        try:
-            value = float(parts[2])
-        except ValueError as error:
-            raise MeasurementError(f"{path}: unparsed value in {line!r}") from error
+    """Lines of 'name = value', as ngspice's print writes them, every value finite."""
+    means = read_values(path, "=")
+    for name, value in means.items():
         if not math.isfinite(value):
-            raise MeasurementError(f"{path}: non-finite value in {line!r}")
-        means[parts[0]] = value
+            raise MeasurementError(f"{path}: non-finite value of {name}")
     if not means:
         raise MeasurementError(f"{path} holds no means")
     return means

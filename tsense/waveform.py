@@ -31,8 +31,9 @@ def read_table(path, scale="time"):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
-def read_values(path):
-    """Lines of 'name value' pairs, as the benches echo them."""
+def read_values(path, separator=None):
+    """Lines of 'name value' pairs, as the benches echo them, or 'name = value' with separator '='."""
+    width = 2 if separator is None else 3
     values = {}
     try:
         with open(path) as handle:
@@ -43,10 +44,10 @@ def read_values(path):
         if not line.strip():
             continue
         parts = line.split()
-        if len(parts) != 2:
+        if len(parts) != width or (separator is not None and parts[1] != separator):
             raise MeasurementError(f"{path}: unparsed line {line!r}")
         try:
-            values[parts[0]] = float(parts[1])
+            values[parts[0]] = float(parts[-1])
         except ValueError as error:
             raise MeasurementError(f"{path}: unparsed value in {line!r}") from error
     return values

@@ -4,8 +4,10 @@ tsense is an on-die temperature sensor for a microcontroller on IHP SG13G2. It r
 the 1.2 V core rail that the CPU beside it switches (1.08 V to 1.32 V). Two matched current-fed rings
 share that rail. One runs on a PTAT current and one on a temperature-flat current, each fed into the
 ring's own rail through a π filter, so the ring's swing does not follow VDD and the frequency ratio
-X = f_ptat/f_flat follows the current ratio. The conversion logic counts PTAT cycles over a window of
-flat cycles, and the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
+X = f_ptat/f_flat follows the current ratio. The core's PMOS pair, the converter's driver and every
+copy are cascoded alike on one line pcas, so each copy sits at its reference's VSG and VSD and the
+currents hardly follow VDD. The conversion logic counts PTAT cycles over a window of flat cycles, and
+the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
 
 ```
             pg_ptat ─┬─ pg_core                 i_ptat
@@ -101,7 +103,9 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | `make flow` | the conversion logic through the stock OpenROAD flow and its typical power pass, into build/flow |
 | `make -f mk/rtl.mk rtl-check` | the self-checking logic testbench and the reset test |
 | `make gate-latch` | the clock-gate latch's metastability at typical and slow, into build/gate_latch, outside CI |
-| `make tolerance` | the solver-setting study at the fast corner, outside CI |
+| `make tolerance` | the solver-setting study at the fast corner, 100 C, outside CI |
+| `make frame-start` | X of the whole-circuit frame against a changed start, typical 100 C and slow -20 C, outside CI |
+| `python3 -m tsense.budget` | the error budget after trim from the model runs of the last `signoff run signoff/tsense.toml` |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md |
 | `make layout-plots` | the layout pictures in doc/plots/ |
 | `python3 scripts/model_plots.py`, `python3 scripts/transistor_plots.py` | the datasheet's curves from a sign-off run (matplotlib, installed by hand) |

@@ -40,3 +40,15 @@ this clock power is counted twice. In a one-off check outside the flow, the rout
 of attempt 7 with the default group taken out of the clock pins of the flip-flops in a copy of the
 typical library read 33.1 uW against 45.1 uW. That figure is not the row's, which stays the stock
 report's.
+
+## Slower rings close the total
+
+The cascoded bias generator slowed the rings to 53.4 MHz (PTAT) and 51.9 MHz (flat) at typical, 25 C
+(conversion bench of `make reading`, with the core, converter and start-up extracted), as low as the
+33 MHz floor of the PTAT ring at slow, -20 C allows. The flow's power pass at those rates reads
+37.7 uW, with no change to the logic: 7.58 uW for the PTAT ring rate, 12.65 uW for the flat ring
+rate, 12.88 uW for the later ripple stages, 1.15 uW for the ring domains off the ring rate and
+3.41 uW for the clk domain (`make flow`). With the analog part that meets the total power goal of
+60 uW, but with less than the 4 uW of margin that the plan asked for. The ring-rate groups still take
+0.31 uW per MHz of both rings together, as before, and the 33 MHz floor at slow, -20 C holds the rings
+near 53 MHz at typical rather than the plan's 51 MHz.

@@ -23,10 +23,10 @@ The PTAT gate line still drifts after that start, because the buffers' kick on i
 gate filter in a few microseconds. Over the 5 us window the whole circuit's X falls by about 0.1% at
 slow, -20 C, which is part of what model_agreement reports.
 
-The whole-circuit benches (conversion, supply, ripple) still start their rails at 0.5 V. Their rows
-compare readings taken in the same way (supply and ripple shifts) or counts against edges (conversion),
-so the start cancels there, but the absolute reading of a 5 us window at 100 C carries part of this
-settling, about 0.1% of X at typical.
+The whole-circuit benches (conversion, supply, ripple, power) used to start their rails at 0.5 V,
+which left part of the rail settling in their 5 us window (0.24% of X at typical, 100 C in the study of
+the note "The whole-circuit benches start at their running level"). They now start at their running
+level too.
 
 These figures come from the schematic at typical, in `python3 -m tsense.model --corner typical` runs
 with our own kit header.

@@ -81,3 +81,20 @@ def test_a_run_without_every_corner_fails(tmp_path):
     (folder / "model.json").write_text(json.dumps(record()))
     with pytest.raises(MeasurementError):
         budget.records(tmp_path)
+
+
+def test_the_run_folders_give_each_corner_its_samples(tmp_path):
+    for name in ("typical", "typical_sample_1", "typical_sample_2", "slow", "slow_sample_1", "fast", "fast_sample_3"):
+        folder = tmp_path / "spec" / "model" / name / "model"
+        folder.mkdir(parents=True)
+        (folder / "model.json").write_text(json.dumps(record(bend=0.001 * len(name))))
+    found = budget.records(tmp_path)
+    assert sorted(found["typical"]["samples"]) == ["sample 1", "sample 2"]
+    assert list(found["fast"]["samples"]) == ["sample 3"]
+    assert found["slow"]["unseeded"]["currents"] == record(bend=0.004)["currents"]
+    # a folder that names no corner and sample fails
+    odd = tmp_path / "spec" / "model" / "slowish" / "model"
+    odd.mkdir(parents=True)
+    (odd / "model.json").write_text(json.dumps(record()))
+    with pytest.raises(MeasurementError):
+        budget.records(tmp_path)

@@ -85,7 +85,7 @@ def worst(samples, unseeded, typical, trim):
     return name, found[name]
 
 
-FOLDER = re.compile(r"^(?P<corner>typical|slow|fast)(?:_.*?seed[_-]?(?P<seed>\d+))?(?:_|$)")
+FOLDER = re.compile(r"^(?P<corner>typical|slow|fast)(?:_sample_(?P<seed>\d+))?$")
 
 
 def records(run):
@@ -100,7 +100,7 @@ def records(run):
         if match["seed"] is None:
             entry["unseeded"] = record
         else:
-            entry["samples"][f"seed {match['seed']}"] = record
+            entry["samples"][f"sample {match['seed']}"] = record
     for corner in ("typical", "slow", "fast"):
         entry = found.get(corner)
         if entry is None or entry["unseeded"] is None or not entry["samples"]:

@@ -3,7 +3,8 @@
 .include $ROOT/benches/ctrl_cosim.inc
 .model tsense_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tsense_ctrl.vvp"]
 
-.param window=250
+* 200 flat cycles end by about 6.6 us at slow, -20 C, where the flat ring runs near 37 MHz
+.param window=200
 
 Vsupply supply 0 {vdd}
 
@@ -101,17 +102,17 @@ alter vhold_ptat dc = $&level_ptat
 alter vhold_flat dc = $&level_flat
 save v(clk_ptat) v(clk_flat) v(done) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16)
-tran 50p 7.5u 0 100p
+tran 50p 7u 0 100p
 wrdata conversion1.dat v(clk_ptat) v(clk_flat)
 
 * logic outputs at the end of the run
 let code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  meas tran level find v(code$bit) at=7.45u
+  meas tran level find v(code$bit) at=6.95u
   let code = code + (level gt 0.6) * 2^$bit
 end
-meas tran done_level find v(done) at=7.45u
-meas tran timeout_level find v(timeout) at=7.45u
+meas tran done_level find v(done) at=6.95u
+meas tran timeout_level find v(timeout) at=6.95u
 let done_bit = done_level gt 0.6
 let timeout_bit = timeout_level gt 0.6
 

@@ -125,9 +125,11 @@ BIAS_RINGS = ROOT / "benches" / "bias_rings.inc"
 # currents metered where they leave the pi filters, wired by the include that the benches share. The
 # include leaves the top level out, since the simulator's netlist already has it. Each rail and each
 # copy's drain starts at its running level from the ring bench and the operating point: from 0.5 V
-# the flat rail took about 2 us to settle at 100 C and its current read 0.7% high meanwhile. The
-# means are taken over 0.3 us to 0.8 us, and a long run also writes the clock edges for a transistor
-# reading over the 5 us window from 0.5 us.
+# the flat rail took about 2 us to settle at 100 C and its current read 0.7% high meanwhile. Each
+# current is the mean channel current of its copy's cascode over 0.3 us to 0.8 us, which is smooth. The
+# ring meters' spiky current over a window of no whole number of periods read up to 0.16% off, which
+# left 0.3 C of fit residual in the typical trim. A long run also writes the clock edges for a
+# transistor reading over the 5 us window from 0.5 us.
 FRAME = """
 Vsupply supply 0 {vdd}
 .include {bias_rings}
@@ -138,10 +140,11 @@ option temp = {temp}
 option reltol = 1e-3
 set wr_singlescale
 set wr_vecnames
-save i(vmeter_ptat) i(vmeter_flat) v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
+save @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids] @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids]
++ v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
 tran 50p {stop}u 0 100p
-meas tran ptat avg i(vmeter_ptat) from=0.3u to=0.8u
-meas tran flat avg i(vmeter_flat) from=0.3u to=0.8u
+meas tran ptat avg @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids] from=0.3u to=0.8u
+meas tran flat avg @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids] from=0.3u to=0.8u
 meas tran rail_ptat avg v(rail_ptat) from=0.3u to=0.8u
 meas tran rail_flat avg v(rail_flat) from=0.3u to=0.8u
 wrdata {table} v(clk_ptat) v(clk_flat)

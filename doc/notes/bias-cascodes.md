@@ -43,14 +43,17 @@ now differ by at most 0.06% (slow, -20 C), against 0.16% before.
   no copy's current: the same trial settled the copy current within 0.01% by 2 us.
 - **The buffer load sets the duty cycle.** On pcas the load's current follows I_P as before. At 4u/10u
   (about 1.9 uA) the input NMOS could not pull mid down at the hot corners and the clock stuck high; 2u/10u
-  gave duty cycles up to 0.71 and 1.2u/10u down to 0.36 (whole-circuit trial, six corner points). 1.4u/10u
-  is kept, and the ring bench reads 0.43 to 0.57 at 1.5 uA and 2.5 uA at typical and fast, 100 C and at
-  slow, -20 C and 100 C.
+  gave duty cycles up to 0.71 and 1.2u/10u down to 0.36 (whole-circuit trial, six corner points). The W/L
+  of 1.4u/10u gave 0.42 to 0.60, but its gates hold enough channel charge that the buffers' first edges
+  pulled pcas down by 8 mV, which moved the copies' current by about 0.2% for microseconds after every
+  start. The load is now 0.7u/5u, the same W/L at a quarter of the gate area: pcas dips by 0.7 mV, and
+  the ring bench reads duty cycles of 0.47 to 0.58 at the crossings (`make crossings`).
 - **The slower rings needed 4% more current.** With the PTAT copy at 45u (0.7 I_P) the PTAT ring ran at
   32.7 MHz at slow, -20 C, 1.08 V, below the 33 MHz that keeps 10% over the resolution row. At 47u it runs
   at 33.7 MHz at 1.08 V and 1.32 V, and at 53.4 MHz (PTAT) and 51.9 MHz (flat) at typical, 25 C, where
   the analog circuit draws 16.4 uA (19.6 uW).
 
 A smaller buffer input (0.15u/0.25u, half the overlap) halved the ring's f(2.5 uA)/f(1.5 uA) movement over
-the supply at fast, 100 C (-0.064% to -0.039%) but sped the rings by 6% with the lighter dummies and left the
-slow corner's duty cycle at 0.72, so it was not kept.
+the supply at fast, 100 C (-0.064% to -0.039%, with the 1.4u/10u load) but sped the rings by 6% with the
+lighter dummies and left the slow corner's duty cycle at 0.72, so it was not kept. With the 0.7u/5u load
+the movement is at most 0.019% at the crossings.

@@ -21,60 +21,54 @@ the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
 
 ## Results
 
-Figures from one `signoff run signoff/tsense.toml` on commit da91564 (26.3 minutes on 8 cores, 166.6 CPU
-minutes), with the core, converter and start-up simulated from their extracted layouts, the mirror bank,
-rings and buffers from their schematics, the model from block benches at each corner, the logic in
-Icarus and the routed logic from the stock OpenROAD flow. Each is the worst over the corner points and
-samples of its row. The datasheet (doc/datasheet.md) has the key parameters, the operating point, the
-model, the power split and the CPU time.
+Figures from one `signoff run signoff/tsense.toml` on commit 9dc2142 (26.9 minutes on 8 cores), with the
+core, converter and start-up simulated from their extracted layouts, the mirror bank, rings and buffers
+from their schematics, the model from block benches at each corner, the logic in Icarus and the routed
+logic from the stock OpenROAD flow. Each is the worst over the corner points and samples of its row. The
+datasheet (doc/datasheet.md) has the key parameters, the operating point, the model and its error
+budget, the power split and the CPU time.
 
 | Row | Worst figure | Limit | Source | Status |
 |---|---|---|---|---|
-| reading_typical | 1.54 C (typical, 100 C) | at most 2.0 C | whole circuit | met |
-| conversion_corners | 0.64 counts (typical, -20 C) | at most 2 | whole circuit | met |
-| supply_shift | 0.73 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.76 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
-| ripple_shift | 0.028 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
-| psrr_ptat_dc | 33.2 dB (typical, -20 C) | at least 40 dB | bias generator | pending |
-| psrr_flat_dc | 34.5 dB (fast, -20 C) | at least 40 dB | bias generator | pending |
-| psrr_ptat_10mhz | 35.5 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| psrr_flat_10mhz | 33.9 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| startup | 16.0 us (slow, -20 C) | at most 20 us | whole circuit | met |
-| stability_core | 99.9 deg (fast, 100 C) | at least 60 deg | bias generator | met |
-| stability_converter | 70.0 deg (slow, -20 C) | at least 60 deg | bias generator | met |
-| power_analog | 21.1 uW (typical) | at most 60 uW | whole circuit | met |
-| power_logic | 45.1 uW (typical library) | at most 60 uW | routed power report | met |
-| model_agreement | 0.92 C (fast) | at most 1.0 C | model against whole circuit | met |
-| resolution_frequency | 42.8 MHz (slow) | at least 30 MHz | model | met |
-| resolution_lsb | 0.035 C (slow) | at most 0.05 C | model | met |
-| error_trimmed | 1.60 C (slow, 5 samples) | at most 2.0 C | model | met |
-| error_trimmed_stretch | 1.60 C (slow, 5 samples) | at most 1.5 C | model | missed, stretch |
-| error_untrimmed | 24.7 C (fast, 5 samples) | reported | model | |
+| reading_typical | 0.41 C (typical, 25 C) | at most 2.0 C | whole circuit | met |
+| conversion_corners | 0.48 counts (typical, 100 C) | at most 2 | whole circuit | met |
+| supply_shift | 0.23 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.21 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
+| ripple_shift | 0.11 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
+| psrr_ptat_dc | 47.2 dB (fast, 100 C) | at least 40 dB | bias generator | met |
+| psrr_flat_dc | 54.1 dB (fast, 100 C) | at least 40 dB | bias generator | met |
+| psrr_ptat_10mhz | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| psrr_flat_10mhz | 35.3 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| startup | 18.1 us (slow, -20 C) | at most 20 us | whole circuit | met |
+| stability_core | 85.2 deg (fast, 100 C) | at least 60 deg | bias generator | met |
+| stability_converter | 67.8 deg (slow, -20 C) | at least 60 deg | bias generator | met |
+| power_analog | 19.5 uW (typical) | at most 60 uW | whole circuit | met |
+| power_logic | 37.7 uW (typical library) | at most 60 uW | routed power report | met |
+| model_agreement | 0.39 C (typical) | at most 1.0 C | model against whole circuit | met |
+| resolution_frequency | 33.6 MHz (slow) | at least 30 MHz | model | met |
+| resolution_lsb | 0.039 C (slow) | at most 0.05 C | model | met |
+| error_trimmed | 1.49 C (slow, 5 samples) | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.49 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
+| error_untrimmed | 17.8 C (typical, 5 samples) | reported | model | |
 | logic_bench | 0 of 286 checks failed | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | route_violations | 0 | 0 | routed logic | met |
 | setup and hold slack | 4.504 ns and 0.286 ns (slow), 6.258 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
-| ptat_frequency_supply (own row) | 42.5 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
-| goal power_total_uw | 66.1 uW | at most 60 uW | analog plus logic | open |
+| ptat_frequency_supply (own row) | 33.7 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
+| psrr_ptat_10mhz_ac (own row) | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
+| cascode_vsd_spread (own row) | 22.3 mV (fast, 100 C) | at most 40 mV | bias generator | met |
+| goal power_total_uw | 57.2 uW | at most 60 uW | analog plus logic | met |
 
-The drawn core and converter pass their own configurations (SIGNOFF PASS). The start-up is drawn, clean
-and matched, but its own row on the released pull current misses at the fast corner (7.42 nA against
-1 nA).
+The drawn core, converter and start-up pass their own configurations (SIGNOFF PASS), the start-up's
+released pull at 0.012 nA against 1 nA.
 
 ## Release status
 
-This is not a release. `signoff run signoff/tsense.toml` ends in SIGNOFF OPEN and
-`signoff run signoff/startup.toml` in SIGNOFF OPEN. Every part of the specification is built, and the
-rows that miss, and the goal, are listed in `signoff/pending` with their best figures and the notes that
-record three or more attempts each:
-
-- psrr_ptat_dc and psrr_flat_dc, 33.2 dB and 34.5 dB against 40 dB (note "DC rejection of the bias
-  currents with current-fed rings").
-- The total power goal, 66.1 uW against 60 uW. The logic's own row is met at 45.1 uW, but the cells
-  that must see every ring edge take about 40 uW at the present ring rates (note "The counters take more
-  than the power row allows").
-- The start-up's released pull, 7.42 nA against 1 nA (note "The released start-up leaks 7.4 nA from
-  pg_ptat at the fast corner").
+This is not a release. Every row of the specification and the power goal is met in the sign-off run, but
+the macro is not drawn yet: the mirror bank, rings and buffers are judged from their schematics. The one
+item in `signoff/pending` is a corner-crossing miss outside the specification's corners: the 10 MHz
+rejection at ss with bcs passives reads 16.5 dB against 20 dB in `make crossings`, from an .ac about an
+operating point where the rings sit at their midpoint (datasheet, section Corner crossings).
 
 ## Set-up and use
 

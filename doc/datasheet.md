@@ -460,4 +460,10 @@ The whole-circuit frame's running start costs about 2% of a 5.5 µs run (10% of 
 DC rejection bench takes 2.4 µs of simulated time a corner point, against 10 µs before. The conversion
 bench's window was cut from 250 to 200 flat cycles, so its run is 7 µs.
 
-CI (`.ci/run` on a fresh clone) is given in the README's closing figures of the last landing.
+`.ci/run` on a fresh clone of commit 9b31efd with an empty HOME (set-up, `make reading`, the tests, the
+layout rule measurement and the four sign-off configurations with every planted fault) took 35.1 minutes
+on 8 cores and 217.3 CPU minutes (`/usr/bin/time`), with all four configurations at SIGNOFF PASS. That
+misses the 30 minutes and 200 CPU minutes aimed at, and it is listed in `signoff/pending`. The largest
+shares are the whole-circuit benches (supply, conversion, ripple: 24 runs of 5.5 µs to 7 µs), the start-up
+bench (six 26 µs runs at reltol 1e-4) and the model with its 15 seeded samples and the half-width fault's
+three unseeded reruns.

@@ -121,8 +121,8 @@ RING_WINDOWS = ((0.6e-6, 1.0e-6), (1.2e-6, 1.6e-6))
 RING_STEP = 1.1
 BIAS_RINGS = ROOT / "benches" / "bias_rings.inc"
 
-# The bias generator loaded by both running rings, which is the whole analog circuit with the two
-# currents metered where they leave the pi filters, wired by the include that the benches share. The
+# The bias generator loaded by both running rings, which is the whole analog circuit, wired by the
+# include that the benches share. The
 # include leaves the top level out, since the simulator's netlist already has it. Each rail and each
 # copy's drain starts at its running level from the ring bench and the operating point: from 0.5 V
 # the flat rail took about 2 us to settle at 100 C and its current read 0.7% high meanwhile. Each

@@ -102,17 +102,19 @@ alter vhold_ptat dc = $&level_ptat
 alter vhold_flat dc = $&level_flat
 save v(clk_ptat) v(clk_flat) v(done) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16)
-tran 50p 7u 0 100p
+* At slow, -20 C the request falls near 6.4 us, and the synchroniser and the end probe raise done by
+* about 7.05 us.
+tran 50p 7.3u 0 100p
 wrdata conversion1.dat v(clk_ptat) v(clk_flat)
 
 * logic outputs at the end of the run
 let code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  meas tran level find v(code$bit) at=6.95u
+  meas tran level find v(code$bit) at=7.25u
   let code = code + (level gt 0.6) * 2^$bit
 end
-meas tran done_level find v(done) at=6.95u
-meas tran timeout_level find v(timeout) at=6.95u
+meas tran done_level find v(done) at=7.25u
+meas tran timeout_level find v(timeout) at=7.25u
 let done_bit = done_level gt 0.6
 let timeout_bit = timeout_level gt 0.6
 

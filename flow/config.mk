@@ -37,8 +37,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # clock tree
 # No clock is declared while the tree is built, so CTS builds none (it warns CTS-0083). clk drives the
-# control gate, the synchroniser and the timer's first stage, the control gate its ten registers, and
-# each ring clock its gate cell, all directly.
+# control gate, the synchroniser and the timer's first stage, the control gate the sequencer and the
+# gates of the window and hold registers, and each ring clock its gate cell, all directly.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

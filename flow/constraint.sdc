@@ -9,6 +9,15 @@ proc register {pattern} {
   return $cells
 }
 
+# the flip-flops of one bus, which must number width
+proc registers {pattern width} {
+  set cells [get_cells -quiet $pattern -filter "ref_name=~sg13g2_*df*"]
+  if {[llength $cells] != $width} {
+    error "$pattern matches [llength $cells] registers, not $width"
+  }
+  return $cells
+}
+
 proc register_pin {pattern pin} {
   return [get_pins -of_objects [register $pattern] -filter "name==$pin"]
 }
@@ -81,7 +90,8 @@ set late_clocks [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 
 if {$late_clocks} {
   # System clock. It is declared late too, because clk drives only the control gate, the synchroniser
-  # and the timer's first stage, and the control gate its ten registers, which need no tree at 10 MHz.
+  # and the timer's first stage, and the control gate the sequencer's registers and the gates of the
+  # window and hold registers, which need no tree at 10 MHz.
   create_clock -name clk -period 100 [get_ports clk]
   set clk_clocks {clk}
 
@@ -128,7 +138,13 @@ if {$late_clocks} {
   # finished_sync synchronise it.
   set_false_path -from [register {finished$*}] -to [register_pin {finished_meta$*} D]
 
-  # alive samples the probe count one clk cycle after the PTAT gate closed, when it stands still.
+  # code_held takes the PTAT count once a conversion, on the edge at which arm falls. The PTAT gate
+  # closed with the request at least two clk cycles before, since its fall had to pass the
+  # synchroniser, so the count stands still.
+  set_false_path -from [get_clocks $ptat_clocks] -to [get_pins -of_objects [registers {code_held*} 17] -filter "name==D"]
+
+  # alive samples the probe count one clk cycle after the PTAT gate closed, at the start's probe and
+  # at the end probe, when it stands still.
   set probe_bits {}
   for {set bit 0} {$bit < 5} {incr bit} {
     lappend probe_bits [register "ptat_counter.count\[$bit\]*"]
@@ -150,11 +166,9 @@ if {$late_clocks} {
   set_false_path -from [register {flat_clear$*}] -to [get_clocks $flat_clocks]
   set_false_path -from [register {ptat_clear$*}] -to [get_clocks $ptat_clocks]
 
-  # window is held by the system from the start to done, so the flat compare sees a constant.
-  set_false_path -from [get_ports window*] -to [get_clocks $flat_clocks]
-
-  # code is read only once done has risen, after the PTAT count has stopped.
-  set_false_path -from [get_clocks $ptat_clocks] -to [get_ports code*]
+  # window_taken changes only at the accepted start, while arm is low and the flat gate closed, and
+  # holds until the next one, so the flat compare sees a constant.
+  set_false_path -from [registers {window_taken*} 16] -to [get_clocks $flat_clocks]
 }
 
 # The timer's later stages, phase and stalled are held clear while idle, and their first clock edge

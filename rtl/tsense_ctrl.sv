@@ -3,10 +3,11 @@
 // Conversion control of tsense. The flat ring's gated clock counts the window and holds the count
 // request for exactly window flat cycles, and the PTAT ring's gated clock counts while the request is
 // high, so only the two gates, the two counters' first stages and the request run at the ring rate.
-// The clk domain sequences a conversion from its rippling timer: it clears both ring domains, checks
-// with a short probe count that the PTAT ring runs, arms the flat gate, and raises done once the
-// request's fall has come back through a synchroniser. A ring that stalls or a conversion that overruns
-// ends with timeout.
+// The clk domain sequences a conversion from its rippling timer: it takes the window pin at the accepted
+// start, clears both ring domains, checks with a short probe count that the PTAT ring runs, and arms the
+// flat gate. Once the request's fall has come back through a synchroniser, it holds the PTAT count in
+// registers of its own, probes the PTAT ring once more and raises done. A ring that stalls, a PTAT ring
+// that no longer runs at the window's end or a conversion that overruns ends with timeout.
 module tsense_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -31,8 +32,6 @@ module tsense_ctrl (
     // ring below 10 MHz reaches before the stall watch.
     localparam int TIMEOUT_MARGIN = 32;
 
-    logic [15:0] window_length;
-    assign window_length = (window < 16'd2) ? 16'd2 : window;
 
     // clk domain: clock gate of the control registers
     // While the rings count, the control registers hold until the request's fall has come through the
@@ -65,6 +64,31 @@ module tsense_ctrl (
             reset_done <= reset_meta;
         end
     end
+
+    // clk domain: window taken at the accepted start
+    // A value written while busy applies to the next conversion. The registers are clocked once a
+    // conversion, through a gate of their own behind the control gate, so only that gate cell sees the
+    // control clock while it runs idle. Every compare reads them, and they reach the flat domain only
+    // while its gate is closed.
+    logic        accept;
+    logic        window_clock;
+    logic [15:0] window_taken;
+    logic [15:0] window_length;
+
+    clock_gate window_gate (
+        .clock (control_clock),
+        .enable(accept),
+        .gated (window_clock)
+    );
+
+    always_ff @(posedge window_clock or negedge reset_done) begin
+        if (!reset_done)
+            window_taken <= 16'd0;
+        else
+            window_taken <= window;
+    end
+
+    assign window_length = (window_taken < 16'd2) ? 16'd2 : window_taken;
 
     // clk domain: request fall synchroniser
     logic finished;
@@ -112,12 +136,48 @@ module tsense_ctrl (
         end
     end
 
-    // clk domain: sequencer
+    // clk domain: PTAT count held at the window's end
+    // Once the request's fall has come through the synchroniser, the PTAT gate has been closed for two clk
+    // cycles and the count has settled. It is taken here on the edge at which arm falls, through a gate
+    // of its own, so the end probe can move the counter while code reads the held value. The count
+    // reaches the hold registers and the probe compare only while the clk domain listens, outside the
+    // window or once it has ended, so their inputs stay still while the PTAT ring counts.
     logic [16:0] ptat_count;
+    logic        listen;
+    logic [16:0] ptat_heard;
+    logic        hold;
+    logic        hold_clock;
+    logic [16:0] code_held;
+
+    assign listen     = !arm || finished_sync;
+    assign ptat_heard = ptat_count & {17{listen}};
+
+    clock_gate hold_gate (
+        .clock (control_clock),
+        .enable(hold),
+        .gated (hold_clock)
+    );
+
+    always_ff @(posedge hold_clock or negedge reset_done) begin
+        if (!reset_done)
+            code_held <= 17'd0;
+        else
+            code_held <= ptat_heard;
+    end
+
+    // clk domain: sequencer
+    // After arm falls, end_step walks the end probe: the PTAT gate opens for one clk cycle, the count
+    // settles for one more, alive takes whether it moved, and done or timeout follows.
     logic        probe;
     logic        alive;
     logic        flat_clear;
     logic        ptat_clear;
+    logic [1:0]  end_step;
+    logic        moved;
+
+    assign accept = !busy && start && reset_done;
+    assign hold   = busy && arm && finished_sync;
+    assign moved  = end_step == 2'd3 ? |(ptat_heard[4:0] ^ code_held[4:0]) : |ptat_heard[4:0];
 
     always_ff @(posedge control_clock or negedge reset_done) begin
         if (!reset_done) begin
@@ -129,6 +189,7 @@ module tsense_ctrl (
             alive      <= 1'b0;
             flat_clear <= 1'b1;
             ptat_clear <= 1'b1;
+            end_step   <= 2'd0;
         end else if (!busy) begin
             if (start) begin
                 busy       <= 1'b1;
@@ -139,7 +200,8 @@ module tsense_ctrl (
             end
         end else if (arm) begin
             if (finished_sync) begin
-                arm <= 1'b0;
+                arm      <= 1'b0;
+                end_step <= 2'd1;
             end else if (timer_expired || stalled) begin
                 busy       <= 1'b0;
                 done       <= 1'b1;
@@ -162,7 +224,7 @@ module tsense_ctrl (
                 // The probe count has stood still since the gate closed, a ring period after the last
                 // step. The clear that follows reaches the counter after alive has sampled it.
                 STEP_CHECK: begin
-                    alive      <= |ptat_count[4:0];
+                    alive      <= moved;
                     ptat_clear <= 1'b1;
                 end
 
@@ -180,10 +242,37 @@ module tsense_ctrl (
                     end
                 end
 
-                // One clk cycle after arm fell, the flat gate has closed and both counts have settled.
+                // After arm fell: the end probe. The PTAT count is held, so the probe's edges leave code
+                // alone, and the flat gate has closed.
                 default: begin
-                    busy <= 1'b0;
-                    done <= 1'b1;
+                    case (end_step)
+                        2'd1: begin
+                            probe    <= 1'b1;
+                            end_step <= 2'd2;
+                        end
+
+                        2'd2: begin
+                            probe    <= 1'b0;
+                            end_step <= 2'd3;
+                        end
+
+                        // The count has stood still since the gate closed, a ring period after the
+                        // last step, and a running ring moved it by at least three edges.
+                        2'd3: begin
+                            alive    <= moved;
+                            end_step <= 2'd0;
+                        end
+
+                        default: begin
+                            busy <= 1'b0;
+                            done <= 1'b1;
+                            if (!alive) begin
+                                timeout    <= 1'b1;
+                                flat_clear <= 1'b1;
+                                ptat_clear <= 1'b1;
+                            end
+                        end
+                    endcase
                 end
             endcase
         end
@@ -275,8 +364,8 @@ module tsense_ctrl (
             ptat_mark <= phase;
     end
 
-    // code reads zero until done, so the output buffers stay still while the PTAT count runs
-    assign code = done ? ptat_count : 17'd0;
+    // code reads the held count once done has risen without timeout, and zero otherwise
+    assign code = (done && !timeout) ? code_held : 17'd0;
 
 endmodule
 

@@ -172,264 +172,144 @@ def test_vcd_without_annotated_pins_fails():
         flow_report.activity_annotation(text)
 
 
-# power by group, on a routed netlist cut down to one cell or two of each kind
+# power by group and the ring ports' loads, on a power pass cut down to one cell or two of each kind
 
-NETLIST = """\
-module tsense_ctrl (busy,
-    clk,
-    clk_flat,
-    clk_ptat,
-    code,
-    window);
- output busy;
- input clk;
- input clk_flat;
- input clk_ptat;
- output [1:0] code;
- input [1:0] window;
-
- wire _010_;
- wire _011_;
- wire _012_;
- wire _013_;
- wire _014_;
- wire _016_;
- wire _017_;
- wire _018_;
- wire _020_;
- wire clknet_0_clk;
- wire net1;
- wire net2;
- wire net3;
- wire net4;
- wire net5;
- wire net6;
- wire net7;
- wire net8;
- wire request;
- wire \\flat_gate.gated ;
- wire \\ptat_counter.clock ;
- wire \\window_count[0] ;
- wire \\window_count[1] ;
-
- sg13g2_tiehi \\busy$_DFF_PN0__1  (.L_HI(net1));
- sg13g2_lgcp_1 \\flat_gate.kit_gate  (.GATE(net6),
-    .CLK(clk_flat),
-    .GCLK(\\flat_gate.gated ));
- sg13g2_dfrbpq_1 \\window_counter.count[0]$_DFF_PP0_  (.D(_010_),
-    .RESET_B(_020_),
-    .Q(\\window_count[0] ),
-    .CLK(\\flat_gate.gated ));
- sg13g2_inv_1 _310_ (.Y(_010_),
-    .A(\\window_count[0] ));
- sg13g2_dfrbpq_1 \\window_counter.count[1]$_DFF_NP0_  (.D(_011_),
-    .RESET_B(_020_),
-    .Q(\\window_count[1] ),
-    .CLK(_010_));
- sg13g2_inv_1 _311_ (.Y(_011_),
-    .A(\\window_count[1] ));
- sg13g2_dfrbpq_1 \\request$_DFF_PP0_  (.D(_012_),
-    .RESET_B(_020_),
-    .Q(request),
-    .CLK(\\flat_gate.gated ));
- sg13g2_nor2_1 _312_ (.Y(_012_),
-    .A(\\window_count[1] ),
-    .B(_016_));
- sg13g2_inv_1 _318_ (.Y(_018_),
-    .A(request));
- sg13g2_tiehi \\finished$_DFF_NP0__2  (.L_HI(net8));
- sg13g2_dfrbpq_1 \\finished$_DFF_NP0_  (.D(net8),
-    .RESET_B(_020_),
-    .Q(net7),
-    .CLK(_018_));
- sg13g2_lgcp_1 \\ptat_gate.kit_gate  (.GATE(request),
-    .CLK(clk_ptat),
-    .GCLK(\\ptat_counter.clock ));
- sg13g2_dfrbpq_1 \\ptat_counter.count[0]$_DFF_PP0_  (.D(_013_),
-    .RESET_B(_020_),
-    .Q(net5),
-    .CLK(\\ptat_counter.clock ));
- sg13g2_inv_1 _313_ (.Y(_013_),
-    .A(net5));
- sg13g2_dfrbpq_1 \\ptat_counter.count[1]$_DFF_NP0_  (.D(_017_),
-    .RESET_B(_020_),
-    .Q(net4),
-    .CLK(_013_));
- sg13g2_inv_1 _317_ (.Y(_017_),
-    .A(net4));
- sg13g2_buf_1 output3 (.A(net5),
-    .X(code[0]));
- sg13g2_buf_1 output4 (.A(net4),
-    .X(code[1]));
- sg13g2_buf_1 clkbuf_0_clk (.A(clk),
-    .X(clknet_0_clk));
- sg13g2_dfrbpq_1 \\busy$_DFF_PN0_  (.D(_014_),
-    .RESET_B(net1),
-    .Q(net6),
-    .CLK(clknet_0_clk));
- sg13g2_buf_1 output5 (.A(net6),
-    .X(busy));
- sg13g2_inv_1 _314_ (.Y(_020_),
-    .A(net6));
- sg13g2_buf_1 input1 (.A(window[0]),
-    .X(net2));
- sg13g2_buf_1 input2 (.A(window[1]),
-    .X(net3));
- sg13g2_nor2_1 _316_ (.Y(_016_),
-    .A(net2),
-    .B(net3));
- sg13g2_nand2_1 _315_ (.Y(_014_),
-    .A(_016_),
-    .B(net6));
-endmodule
-"""
-
-REGISTERS = {
-    "ptat_gate.kit_gate": "ptat",
-    "ptat_counter.count[0]": "ptat",
-    "flat_gate.kit_gate": "flat",
-    "window_counter.count[0]": "flat",
-    "request": "flat",
-    "window_counter.count[1]": "ripple",
-    "ptat_counter.count[1]": "ripple",
-    "finished": "ring_slow",
-    "busy": "clk",
-}
-
-
-def groups_of(netlist=NETLIST, registers=REGISTERS):
-    ports, instances = flow_report.netlist_instances(netlist)
-    return flow_report.power_groups(ports, instances, registers)
-
-
-def test_netlist_is_read():
-    ports, instances = flow_report.netlist_instances(NETLIST)
-    assert ports == {"busy": "output", "clk": "input", "clk_flat": "input", "clk_ptat": "input",
-                     "code": "output", "window": "input"}
-    assert len(instances) == 26
-    assert instances["flat_gate.kit_gate"] == ("sg13g2_lgcp_1", {"GATE": "net6", "CLK": "clk_flat",
-                                                                 "GCLK": "flat_gate.gated"})
-    assert instances["window_counter.count[1]$_DFF_NP0_"][1]["Q"] == "window_count[1]"
-
-
-def test_gate_cell_drives_its_gated_clock():
-    loads = flow_report.net_loads(flow_report.netlist_instances(NETLIST)[1])
-    assert loads["flat_gate.gated"] == [("window_counter.count[0]$_DFF_PP0_", "sg13g2_dfrbpq_1", "CLK"),
-                                        ("request$_DFF_PP0_", "sg13g2_dfrbpq_1", "CLK")]
-    assert ("flat_gate.kit_gate", "sg13g2_lgcp_1", "CLK") in loads["clk_flat"]
-
-
-def test_open_pin_is_left_out():
-    text = NETLIST.replace(".X(code[1])", ".X()")
-    assert flow_report.netlist_instances(text)[1]["output4"] == ("sg13g2_buf_1", {"A": "net4"})
-
-
-def test_cut_netlist_fails():
-    with pytest.raises(FlowError, match="ends inside its module"):
-        flow_report.netlist_instances(NETLIST[:NETLIST.index("sg13g2_nand2_1")] + "sg13g2_nand2_1 _315_ (.Y(_014_),")
-
-
-def test_garbled_netlist_fails():
-    with pytest.raises(FlowError, match="'\\(' expected"):
-        flow_report.netlist_instances(NETLIST.replace("_316_ (.Y(_016_)", "_316_ .Y(_016_)"))
-
-
-def test_netlist_without_module_fails():
-    with pytest.raises(FlowError, match="no module"):
-        flow_report.netlist_instances("")
-
-
-def test_ring_ports_drive_only_their_gates():
-    assert flow_report.ring_port_loads(flow_report.netlist_instances(NETLIST)[1]) == {
-        "clk_ptat": ["ptat_gate.kit_gate/CLK"],
-        "clk_flat": ["flat_gate.kit_gate/CLK"],
-    }
-
-
-def test_buffered_ring_port_fails():
-    text = NETLIST.replace(".CLK(clk_ptat)", ".CLK(net9)")
-    text = text.replace("endmodule", " sg13g2_buf_1 input9 (.A(clk_ptat),\n    .X(net9));\nendmodule")
-    with pytest.raises(FlowError, match=r"clk_ptat drives input9/A \(sg13g2_buf_1\), not just"):
-        flow_report.ring_port_loads(flow_report.netlist_instances(text)[1])
-
-
-def test_ring_port_into_other_logic_fails():
-    text = NETLIST.replace("_316_ (.Y(_016_),\n    .A(net2)", "_316_ (.Y(_016_),\n    .A(clk_flat)")
-    with pytest.raises(FlowError, match="clk_flat drives .*_316_/A"):
-        flow_report.ring_port_loads(flow_report.netlist_instances(text)[1])
-
-
-def test_group_of_each_kind_of_cell():
-    groups = groups_of()
-    assert {name: groups[name] for name in ("_310_", "_311_", "_312_", "_313_", "_314_", "_315_", "_316_",
-                                            "_318_", "output3", "input1", "clkbuf_0_clk",
-                                            "finished$_DFF_NP0__2")} == {
-        "_310_": "flat", "_311_": "ripple", "_312_": "flat", "_313_": "ptat", "_314_": "clk", "_315_": "clk",
-        "_316_": "other", "_318_": "flat", "output3": "ports",
-        "input1": "ports", "clkbuf_0_clk": "other", "finished$_DFF_NP0__2": "other",
-    }
+GROUPS_CASE = "flow_power_groups.rpt"
 
 
 def test_known_power_by_group():
-    text = case("flow_power_groups.rpt")
-    total = flow_report.total_power_uw(text)
-    assert total == pytest.approx(34.81)
-    by_group = flow_report.group_power_uw(groups_of(), flow_report.instance_power(text), total)
-    assert by_group == pytest.approx({"ptat": 10.0, "flat": 15.0, "ripple": 7.0, "ring_slow": 0.25,
-                                      "clk": 0.75, "ports": 1.3, "other": 0.51}, abs=1e-6)
+    sums, cells = flow_report.group_power_uw(case(GROUPS_CASE))
+    assert sums == pytest.approx({"ptat": 10.0, "flat": 15.0, "ripple": 7.0, "ring_slow": 0.25,
+                                  "clk": 0.75, "ports": 1.3, "other": 0.51}, abs=1e-6)
+    assert cells == {"ptat": 3, "flat": 6, "ripple": 4, "ring_slow": 2, "clk": 3, "ports": 5, "other": 4}
 
 
 def test_instance_names_lose_their_escapes():
-    powers = flow_report.instance_power(case("flow_power_groups.rpt"))
+    text = case(GROUPS_CASE)
+    powers = flow_report.instance_power(text[text.index("power instances all"):])
     assert powers["ptat_counter.count[0]$_DFF_PP0_"] == pytest.approx(6.8e-6)
     assert len(powers) == 27
 
 
 def test_groups_short_of_the_total_fail():
-    text = case("flow_power_groups.rpt").replace("3.481000e-05 100.0%", "3.581000e-05 100.0%")
+    text = case(GROUPS_CASE).replace("3.481000e-05 100.0%", "3.581000e-05 100.0%")
     with pytest.raises(FlowError, match="add up to"):
-        flow_report.group_power_uw(groups_of(), flow_report.instance_power(text), flow_report.total_power_uw(text))
+        flow_report.group_power_uw(text)
 
 
-def test_missing_instance_row_fails():
-    text = "\n".join(line for line in case("flow_power_groups.rpt").splitlines() if not line.endswith(" _316_"))
-    with pytest.raises(FlowError, match="no row for _316_"):
-        flow_report.group_power_uw(groups_of(), flow_report.instance_power(text), 34.81)
+def test_cell_in_no_group_fails():
+    text = case(GROUPS_CASE)
+    group = text[text.index("power group other"):text.index("power instances all")]
+    cut = group.replace("power group other 4 cells", "power group other 3 cells")
+    cut = "\n".join(line for line in cut.splitlines() if not line.endswith(" _316_")) + "\n"
+    with pytest.raises(FlowError, match="no power group has _316_"):
+        flow_report.group_power_uw(text.replace(group, cut))
 
 
-def test_power_of_a_cell_outside_the_netlist_fails():
-    text = case("flow_power_groups.rpt").replace("0.000000e+00 FILLER_0_0", "1.000000e-07 FILLER_0_0")
-    with pytest.raises(FlowError, match="FILLER_0_0"):
-        flow_report.group_power_uw(groups_of(), flow_report.instance_power(text), 34.81)
+def test_cell_in_two_groups_fails():
+    text = case(GROUPS_CASE)
+    row = next(line for line in text.splitlines() if line.endswith(" _316_"))
+    text = text.replace("power group clk 3 cells", "power group clk 4 cells")
+    text = text.replace(" 2.245500e-08 2.744500e-08 1.000000e-10 5.000000e-08 _315_\n",
+                        f" 2.245500e-08 2.744500e-08 1.000000e-10 5.000000e-08 _315_\n{row}\n", 1)
+    with pytest.raises(FlowError, match="_316_ is in power groups clk and other"):
+        flow_report.group_power_uw(text)
+
+
+def test_group_with_fewer_rows_than_cells_fails():
+    text = case(GROUPS_CASE).replace("power group ports 5 cells", "power group ports 6 cells")
+    with pytest.raises(FlowError, match="power group ports: 5 rows for 6 cells"):
+        flow_report.group_power_uw(text)
+
+
+def test_missing_group_fails():
+    text = case(GROUPS_CASE).replace("power group ring_slow 2 cells", "power group ringslow 2 cells")
+    with pytest.raises(FlowError, match="not \\['ptat'"):
+        flow_report.group_power_uw(text)
+
+
+@pytest.mark.parametrize("first, second", [("ptat", "flat"), ("ports", "other")])
+def test_groups_out_of_order_fail(first, second):
+    text = case(GROUPS_CASE)
+    text = text.replace(f"power group {first} ", "power group SWAP ").replace(f"power group {second} ", f"power group {first} ")
+    text = text.replace("power group SWAP ", f"power group {second} ")
+    with pytest.raises(FlowError, match="gives the groups"):
+        flow_report.group_power_uw(text)
+
+
+def test_missing_table_of_all_instances_fails():
+    text = case(GROUPS_CASE)
+    with pytest.raises(FlowError, match="no single table of all instances"):
+        flow_report.group_power_uw(text[:text.index("power instances all")])
+
+
+def test_garbled_group_cell_count_fails():
+    text = case(GROUPS_CASE).replace("power group clk 3 cells", "power group clk three cells")
+    with pytest.raises(FlowError, match="not a cell count"):
+        flow_report.group_power_uw(text)
 
 
 def test_garbled_instance_power_fails():
-    text = case("flow_power_groups.rpt").replace("6.800000e-06 ptat", "6.8OOOOOe-06 ptat")
+    text = case(GROUPS_CASE).replace("6.800000e-06 ptat", "6.8OOOOOe-06 ptat")
     with pytest.raises(FlowError, match="not a number"):
-        flow_report.instance_power(text)
+        flow_report.group_power_uw(text)
 
 
 def test_missing_instance_table_fails():
-    text = case("flow_power_groups.rpt")
+    text = case(GROUPS_CASE)
     with pytest.raises(FlowError, match="no instance table"):
         flow_report.instance_power(text[:text.index("     Internal")])
 
 
-def test_register_in_no_group_fails():
-    with pytest.raises(FlowError, match="busy.* is in no power group"):
-        groups_of(registers={name: group for name, group in REGISTERS.items() if name != "busy"})
+def test_ring_ports_drive_only_their_gates():
+    assert flow_report.ring_port_loads(case(GROUPS_CASE)) == {
+        "clk_ptat": "ptat_gate.kit_gate/CLK",
+        "clk_flat": "flat_gate.kit_gate/CLK",
+    }
 
 
-def test_missing_register_fails():
-    with pytest.raises(FlowError, match="no register alive"):
-        groups_of(registers={**REGISTERS, "alive": "clk"})
+def test_buffered_ring_port_fails():
+    text = case(GROUPS_CASE).replace("ring port clk_ptat load ptat_gate.kit_gate/CLK sg13g2_lgcp_1",
+                                     "ring port clk_ptat load input9/A sg13g2_buf_1")
+    with pytest.raises(FlowError, match=r"clk_ptat drives input9/A \(sg13g2_buf_1\), not just"):
+        flow_report.ring_port_loads(text)
 
 
-def test_design_register_table():
-    counts = {}
-    for group in flow_report.REGISTER_GROUPS.values():
-        counts[group] = counts.get(group, 0) + 1
-    assert counts == {"ptat": 2, "flat": 3, "ripple": 48, "ring_slow": 5, "clk": 16}
+def test_ring_port_into_other_logic_fails():
+    text = case(GROUPS_CASE).replace("ring port clk_flat load flat_gate.kit_gate/CLK sg13g2_lgcp_1",
+                                     "ring port clk_flat load flat_gate.kit_gate/CLK sg13g2_lgcp_1\n"
+                                     "ring port clk_flat load _316_/A sg13g2_nor2_1")
+    with pytest.raises(FlowError, match="clk_flat drives .*_316_/A"):
+        flow_report.ring_port_loads(text)
+
+
+def test_ring_port_without_load_line_fails():
+    text = case(GROUPS_CASE).replace("ring port clk_flat load", "ring port of clk_flat load")
+    with pytest.raises(FlowError, match="clk_flat drives nothing"):
+        flow_report.ring_port_loads(text)
+
+
+def test_ring_port_capacitance_takes_the_larger_figure():
+    assert flow_report.net_capacitance_pf(case(GROUPS_CASE), "clk_flat") == pytest.approx({"wire": 0.0049, "total": 0.0107})
+    assert flow_report.net_capacitance_pf(case(GROUPS_CASE), "clk_ptat") == pytest.approx({"wire": 0.0101, "total": 0.0159})
+
+
+def test_missing_net_report_fails():
+    text = case(GROUPS_CASE).replace("Net clk_ptat", "Net clk_p")
+    with pytest.raises(FlowError, match="no report_net of clk_ptat"):
+        flow_report.net_capacitance_pf(text, "clk_ptat")
+
+
+def test_garbled_net_capacitance_fails():
+    text = case(GROUPS_CASE).replace(" Wire capacitance: 0.0101", " Wire capacitance: O.0101")
+    with pytest.raises(FlowError, match="not a number"):
+        flow_report.net_capacitance_pf(text, "clk_ptat")
+
+
+def test_net_report_without_total_fails():
+    text = case(GROUPS_CASE).replace(" Total capacitance: 0.0085-0.0107", "")
+    with pytest.raises(FlowError, match="no total capacitance"):
+        flow_report.net_capacitance_pf(text, "clk_flat")
 
 
 # the head of the activity run's VCD, typed out here rather than kept as a waveform file

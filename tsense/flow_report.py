@@ -35,46 +35,27 @@ TOOLS = ("make", "openroad", "sta", "yosys", "klayout", "iverilog", "vvp")
 DOMAINS = ("clk", "ptat", "flat")
 RING_PORTS = {"clk_ptat": "ptat_gate", "clk_flat": "flat_gate"}
 
-# Power groups and their labels. Registers and clock gates belong to a group by name, and
-# power_groups() assigns the logic.
+# Power groups and their labels, in the order that the power pass prints them. The pass assigns the
+# cells with OpenSTA's queries (flow/typical_power.tcl).
 POWER_GROUPS = (
     ("ptat", "PTAT ring rate, ptat_gate and ptat_counter stage 0"),
     ("flat", "flat ring rate, flat_gate, window_counter stage 0 and request"),
     ("ripple", "later ripple stages, 1 to 16 of window_counter, ptat_counter and timer_counter"),
     ("ring_slow", "ring domains off the ring rate, rolled, high_reached, flat_mark, ptat_mark and finished"),
-    ("clk", "clk domain"),
+    ("clk", "clk domain, with the window and hold registers"),
     ("ports", "port buffers"),
     ("other", "other, clock tree buffers, tie cells and logic shared by groups"),
 )
-CLK_REGISTERS = (
-    "reset_meta", "reset_done", "finished_meta", "finished_sync", "busy", "done", "timeout", "arm",
-    "probe", "alive", "flat_clear", "ptat_clear", "phase", "stalled", "timer_counter.count[0]",
-    "control_gate.kit_gate",
-)
-REGISTER_GROUPS = {
-    "ptat_gate.kit_gate": "ptat",
-    "ptat_counter.count[0]": "ptat",
-    "flat_gate.kit_gate": "flat",
-    "window_counter.count[0]": "flat",
-    "request": "flat",
-    **{f"{counter}.count[{stage}]": "ripple"
-       for counter in ("window_counter", "ptat_counter", "timer_counter") for stage in range(1, 17)},
-    **dict.fromkeys(("rolled", "high_reached", "flat_mark", "ptat_mark", "finished"), "ring_slow"),
-    **dict.fromkeys(CLK_REGISTERS, "clk"),
-}
 POWER_SUM_TOLERANCE = 1e-3
-
-# Output pins of the sg13g2 cells that the flow places
-OUTPUT_PINS = frozenset(("X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO"))
-CLOCK_PINS = frozenset(("CLK", "GATE", "GATE_N"))
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S.*)$")
 END_ROW = re.compile(rf"^(\S+) \(\S+\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
 CROSSING = re.compile(r"^crossing (\S+) (\S+) (\S+)$")
-NETLIST_TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*(?:\[\d+\])?|\S")
 PERIOD = re.compile(r"^period (\S+) (\S+)$")
+GROUP_HEADER = re.compile(r"^power (group|instances) (\S+) (\S+) cells$")
+RING_LOAD = re.compile(r"^ring port (\S+) load (\S+) (\S+)$")
 BOX = re.compile(rf"bbox = \(\s*{NUMBER},\s*{NUMBER}\s*\) - \(\s*{NUMBER},\s*{NUMBER}\s*\) on Layer \S+")
 
 
@@ -314,183 +295,108 @@ def instance_power(text):
     return powers
 
 
-def netlist_instances(text):
-    """Ports and cells of the routed Verilog netlist.
-
-    Returns the port directions by name and, by instance name, the cell type and the net on each
-    connected pin. Escaped names lose their backslash.
-    """
-    text = re.sub(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", " ", text, flags=re.S)
-    tokens = [token[1:] if token.startswith("\\") else token for token in NETLIST_TOKEN.findall(text)]
-    if "module" not in tokens or ";" not in tokens[tokens.index("module"):]:
-        raise FlowError("netlist has no module")
-    position = tokens.index(";", tokens.index("module")) + 1
-    ports, instances = {}, {}
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise FlowError("netlist ends inside its module")
-        token = tokens[position]
-        if expected is not None and token != expected:
-            raise FlowError(f"netlist: {expected!r} expected, found {token!r}")
-        position += 1
-        return token
-
-    while True:
-        keyword = take()
-        if keyword == "endmodule":
-            break
-        if keyword in ("input", "output", "inout", "wire"):
-            declaration = [keyword]
-            while declaration[-1] != ";":
-                declaration.append(take())
-            if keyword != "wire":
-                ports[declaration[-2]] = keyword
+def power_sections(text):
+    """The instance tables that the power pass prints after its 'power group KEY N cells' lines and
+    after 'power instances all N cells', as (kind, key, cell count, text) in their order."""
+    sections = []
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = GROUP_HEADER.match(line.strip())
+        if not match:
             continue
-        name = take()
-        if not keyword.startswith("sg13g2_") or name in instances:
-            raise FlowError(f"netlist: unparsed statement at {keyword!r} {name!r}")
-        take("(")
-        pins = {}
-        while tokens[position:position + 1] == ["."]:
-            take(".")
-            pin = take()
-            take("(")
-            if tokens[position:position + 1] != [")"]:
-                pins[pin] = take()
-            take(")")
-            if tokens[position:position + 1] == [","]:
-                take(",")
-        take(")")
-        take(";")
-        instances[name] = (keyword, pins)
-    if not instances:
-        raise FlowError("netlist has no cell")
-    return ports, instances
-
-
-def net_loads(instances):
-    loads = {}
-    for name, (cell, pins) in instances.items():
-        for pin, net in pins.items():
-            if pin not in OUTPUT_PINS:
-                loads.setdefault(net, []).append((name, cell, pin))
-    return loads
-
-
-def ring_port_loads(instances):
-    """The cell pin that each ring clock port drives, which must be its gate's clock pin alone."""
-    loads = net_loads(instances)
-    result = {}
-    for port, gate in RING_PORTS.items():
-        cells = sorted(loads.get(port, []))
-        if len(cells) != 1 or not cells[0][0].startswith(f"{gate}.") or not cells[0][1].startswith("sg13g2_lgcp") \
-                or cells[0][2] != "CLK":
-            pins = ", ".join(f"{name}/{pin} ({cell})" for name, cell, pin in cells) or "nothing"
-            raise FlowError(f"{port} drives {pins}, not just the clock pin of {gate}'s gate cell")
-        result[port] = [f"{name}/{pin}" for name, cell, pin in cells]
+        kind, key, count = match.groups()
+        if not count.isdigit():
+            raise FlowError(f"power report line {index + 1}: {count!r} is not a cell count")
+        sections.append([kind, key, int(count), index])
+    result = []
+    for position, (kind, key, count, index) in enumerate(sections):
+        end = sections[position + 1][3] if position + 1 < len(sections) else len(lines)
+        result.append((kind, key, count, "\n".join(lines[index + 1:end])))
     return result
 
 
-def register_instances(instances):
-    """Registers and latches by their RTL name, the instance name up to the synthesis suffix after '$'."""
-    found = {}
-    for name, (cell, pins) in instances.items():
-        if not CLOCK_PINS & set(pins):
-            continue
-        register = name.split("$", 1)[0]
-        if register in found:
-            raise FlowError(f"register {register} is both {found[register]} and {name}")
-        found[register] = name
-    return found
+def group_power_uw(text):
+    """Power in uW and cell count of each power group, from the power pass's group tables.
 
-
-def power_groups(ports, instances, registers=REGISTER_GROUPS):
-    """Power group of every instance of the routed netlist.
-
-    Registers and latches are grouped by name, and every one of them must be named in registers.
-    Tie cells and the clock tree of clk go to other, and the buffers on the data ports to ports. An
-    inverter, buffer or delay cell that a register drives, directly or through more of them, goes
-    with that register. Any other cell goes with the registers that its output reaches through logic,
-    or to other when they belong to more than one group.
+    Every group of POWER_GROUPS must be printed once, in that order, with as many rows as it says it
+    has cells. The groups must cover every instance of the whole-design table once and add up to the
+    report's total.
     """
-    def outputs(pins):
-        return [net for pin, net in pins.items() if pin in OUTPUT_PINS]
-
-    def inputs(pins):
-        return [net for pin, net in pins.items() if pin not in OUTPUT_PINS]
-
-    def port_of(net):
-        return ports.get(re.sub(r"\[\d+\]$", "", net))
-
-    drivers = {net: name for name, (cell, pins) in instances.items() for net in outputs(pins)}
-    loads = net_loads(instances)
-    single = {name for name, (cell, pins) in instances.items() if len(inputs(pins)) == 1 and len(outputs(pins)) == 1}
-    found = register_instances(instances)
-    sequential = set(found.values())
-
-    groups = {}
-    for register, name in found.items():
-        if register not in registers:
-            raise FlowError(f"register or latch {name} is in no power group")
-        groups[name] = registers[register]
-    missing = sorted(set(registers) - set(found))
-    if missing:
-        raise FlowError(f"netlist has no register {', '.join(missing)}")
-
-    for name, (cell, pins) in instances.items():
-        if name in groups:
-            continue
-        if cell.startswith("sg13g2_tie"):
-            groups[name] = "other"
-        elif name in single:
-            source, passed = inputs(pins)[0], {name}
-            while source in drivers and drivers[source] in single and drivers[source] not in passed:
-                passed.add(drivers[source])
-                source = inputs(instances[drivers[source]][1])[0]
-            if source == "clk":
-                groups[name] = "other"
-            elif port_of(inputs(pins)[0]) == "input" or port_of(outputs(pins)[0]) == "output":
-                groups[name] = "ports"
-            elif source in drivers and drivers[source] in sequential:
-                groups[name] = groups[drivers[source]]
-
-    for name in instances:
-        if name in groups:
-            continue
-        reached = set()
-        pending, seen = [name], set()
-        while pending:
-            current = pending.pop()
-            if current in seen:
-                continue
-            seen.add(current)
-            for net in outputs(instances[current][1]):
-                for load, cell, pin in loads.get(net, []):
-                    if load in sequential:
-                        reached.add(groups[load])
-                    else:
-                        pending.append(load)
-        groups[name] = reached.pop() if len(reached) == 1 else "other"
-    return groups
-
-
-def group_power_uw(groups, powers, total_uw):
-    """Power in uW of each group, which must add up to the report's total."""
-    absent = sorted(set(groups) - set(powers))
-    if absent:
-        raise FlowError(f"power report has no row for {', '.join(absent[:5])}")
-    stray = sorted(name for name in set(powers) - set(groups) if powers[name] != 0)
-    if stray:
-        raise FlowError(f"power report row for {', '.join(stray[:5])}, which is not in the netlist")
-    sums = {key: 0.0 for key, label in POWER_GROUPS}
-    for name, key in groups.items():
-        sums[key] += powers[name] * 1e6
+    total_uw = total_power_uw(text)
+    sections = power_sections(text)
+    groups = [(key, count, body) for kind, key, count, body in sections if kind == "group"]
+    whole = [(key, count, body) for kind, key, count, body in sections if kind == "instances"]
+    keys = [key for key, label in POWER_GROUPS]
+    if [key for key, count, body in groups] != keys:
+        raise FlowError(f"power report gives the groups {[key for key, count, body in groups]}, not {keys}")
+    if len(whole) != 1 or whole[0][0] != "all":
+        raise FlowError("power report has no single table of all instances")
+    every = instance_power(whole[0][2])
+    if len(every) != whole[0][1]:
+        raise FlowError(f"power report: the table of all instances has {len(every)} rows for {whole[0][1]} cells")
+    owner, sums, cells = {}, {}, {}
+    for key, count, body in groups:
+        powers = instance_power(body) if count else {}
+        if len(powers) != count:
+            raise FlowError(f"power group {key}: {len(powers)} rows for {count} cells")
+        for name, watts in powers.items():
+            if name in owner:
+                raise FlowError(f"instance {name} is in power groups {owner[name]} and {key}")
+            if name not in every:
+                raise FlowError(f"power group {key} has {name}, which is not in the table of all instances")
+            owner[name] = key
+        sums[key] = sum(powers.values()) * 1e6
+        cells[key] = count
+    left = sorted(set(every) - set(owner))
+    if left:
+        raise FlowError(f"no power group has {', '.join(left[:5])}")
     grouped = sum(sums.values())
     if abs(grouped - total_uw) > POWER_SUM_TOLERANCE * total_uw:
         raise FlowError(f"power groups add up to {grouped:.4f} uW, the report's total is {total_uw:.4f} uW")
-    return sums
+    return sums, cells
+
+
+def ring_port_loads(text):
+    """The pins that each ring clock port drives, from the power pass's 'ring port' lines. Each port
+    must drive just the clock pin of its gate's cell, and its net must have parasitics."""
+    loads = {}
+    for line in text.splitlines():
+        match = RING_LOAD.match(line.strip())
+        if match:
+            port, pin, cell = match.groups()
+            if port not in RING_PORTS:
+                raise FlowError(f"power report: load line of unknown port {port}")
+            loads.setdefault(port, []).append((pin, cell))
+    result = {}
+    for port, gate in RING_PORTS.items():
+        found = loads.get(port, [])
+        if len(found) != 1 or not found[0][0].startswith(f"{gate}.") or not found[0][0].endswith("/CLK") \
+                or not found[0][1].startswith("sg13g2_lgcp"):
+            pins = ", ".join(f"{pin} ({cell})" for pin, cell in found) or "nothing"
+            raise FlowError(f"{port} drives {pins}, not just the clock pin of {gate}'s gate cell")
+        result[port] = found[0][0]
+    return result
+
+
+def net_capacitance_pf(text, net):
+    """Wire and total capacitance in pF of a net, the larger figure of each, from report_net."""
+    lines = [line.strip() for line in text.splitlines()]
+    try:
+        start = lines.index(f"Net {net}")
+    except ValueError:
+        raise FlowError(f"power report has no report_net of {net}") from None
+    figures = {}
+    for line in lines[start + 1:]:
+        if line.startswith("Net "):
+            break
+        match = re.match(r"^(Wire|Total) capacitance: (\S+)$", line)
+        if match:
+            kind, value = match.groups()
+            figures[kind.lower()] = max(number(part, f"capacitance of {net}") for part in value.split("-"))
+    for kind in ("wire", "total"):
+        if kind not in figures:
+            raise FlowError(f"report_net of {net} gives no {kind} capacitance")
+    return figures
 
 
 def vcd_scope(text):
@@ -579,13 +485,9 @@ def report():
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {name}")
     violations = route_violations(read_report(work / REPORTS / "5_route_drc.rpt"))
-    ports, instances = netlist_instances(read_report(results / "6_final.v"))
-    ring_loads = ring_port_loads(instances)
 
     figures = {"violations": violations}
     comments = []
-    for port, loads in ring_loads.items():
-        comments.append(f"ring port {port} drives {' and '.join(loads)} without a buffer, in 6_final.v")
     for corner, library in TIMING_LIBRARIES.items():
         text = run(
             f"timing at {library}",
@@ -636,9 +538,11 @@ def report():
     periods = clock_periods(text)
     annotated, unannotated = activity_annotation(text)
     figures["power_uw"] = total_power_uw(text)
-    groups = power_groups(ports, instances)
-    powers = instance_power(text)
-    group_uw = group_power_uw(groups, powers, figures["power_uw"])
+    group_uw, group_cells = group_power_uw(text)
+    for port, pin in ring_port_loads(text).items():
+        capacitance = net_capacitance_pf(text, port)
+        comments.append(f"ring port {port} drives {pin} alone, without a buffer; net {capacitance['wire'] * 1000:.1f} fF "
+                        f"of wire and {capacitance['total'] * 1000:.1f} fF in all, from the parasitics")
 
     comments.append(f"power: {kit / 'lib' / POWER_LIBRARY}, {PARASITICS}")
     comments.append("power clocks: " + ", ".join(f"{name} {1000.0 / periods[name]:.1f} MHz" for name in ("clk_ptat", "clk_flat", "clk")))
@@ -650,12 +554,10 @@ def report():
                     "groups, so flip-flop clock power counts twice. In a check on this design with that group taken out of a "
                     "copy of the typical library, a clk-domain register with a quiet input fell from 0.62 to 0.31 uW. The sg13g2_lgcp_1 "
                     "clock gates have only a default group on their clock pin, which counts once.")
+    comments.append("power groups from OpenSTA's queries in the power pass (all_registers -clock, get_cells, "
+                    "get_fanout, report_power -instances)")
     for key, label in POWER_GROUPS:
-        cells = sum(1 for group in groups.values() if group == key)
-        comments.append(f"power group {label} ({cells} cells): {group_uw[key]:.2f} uW")
-    registers = register_instances(instances)
-    comments.append("power clk-domain registers: " + ", ".join(
-        f"{register} {powers[registers[register]] * 1e6:.2f}" for register in CLK_REGISTERS) + " uW")
+        comments.append(f"power group {label} ({group_cells[key]} cells): {group_uw[key]:.2f} uW")
     return comments, figures
 
 

@@ -63,21 +63,24 @@ module tsense_ctrl_check;
     localparam int  RANDOM_CONVERSIONS = 48;
 
     // Sequence of the clk domain, in clk cycles after the accepted start: the PTAT gate's probe is open
-    // from cycle 1 to cycle 2, and arm rises at cycle 5.
+    // from cycle 1 to cycle 2, and arm rises at cycle 5. After the request's fall, the synchroniser, the
+    // end probe and its check take up to END_CYCLES more.
     localparam int  PROBE_CYCLE = 1;
     localparam int  ARM_CYCLES = 5;
-    localparam int  END_CYCLES = 4;
+    localparam int  END_CYCLES = 7;
 
     // A stall of this length or more inside the window must end the conversion with timeout.
     localparam real STALL_SEEN = 1600.0;
 
-    // ring frequencies in MHz at the corners, at 25 C typical, and the fastest ring allowed anywhere
-    localparam real PTAT_SLOW = 42.6;
-    localparam real PTAT_FAST = 114.1;
-    localparam real FLAT_SLOW = 45.7;
-    localparam real FLAT_FAST = 95.4;
-    localparam real PTAT_TYPICAL = 66.3;
-    localparam real FLAT_TYPICAL = 63.1;
+    // Ring frequencies in MHz at the corners (slow, -20 C and fast, 100 C) and at 25 C typical, from the
+    // conversion and supply benches of the whole circuit on transistors, with the core, converter and
+    // start-up extracted (sign-off run on commit 9dc2142), and the fastest ring allowed anywhere
+    localparam real PTAT_SLOW = 33.6;
+    localparam real PTAT_FAST = 94.5;
+    localparam real FLAT_SLOW = 37.4;
+    localparam real FLAT_FAST = 79.6;
+    localparam real PTAT_TYPICAL = 53.4;
+    localparam real FLAT_TYPICAL = 51.9;
     localparam real RING_LIMIT = 120.0;
 
     // Edges closer than this to a clk edge may fall on either side of it.
@@ -205,6 +208,17 @@ module tsense_ctrl_check;
         @(negedge clk) start = 1'b0;
     endtask
 
+    // The window pin and start written together inside the clk cycle before the accepting edge, no
+    // earlier than the 20 ns input delay that the constraints allow after the edge before
+    task automatic pulse_start_with_window(input logic [15:0] length);
+        @(posedge clk);
+        #(uniform(20.0, 90.0));
+        window = length;
+        start = 1'b1;
+        @(posedge clk) accepted = $realtime;
+        @(negedge clk) start = 1'b0;
+    endtask
+
     task automatic begin_record();
         @(negedge clk);
         ptat_edges = 0;
@@ -286,20 +300,42 @@ module tsense_ctrl_check;
         return matched && model_alive && !record_full;
     endfunction
 
-    // One conversion with both rings running, checked against the model and against window*X.
+    // One conversion with both rings running, checked against the model and against window*X. With
+    // change_to at 0 or above, the window pin takes that value at a random time while busy, and the code
+    // must still follow the window of the start. With write_at_start, the window pin is written in the
+    // clk cycle of the start.
     task automatic convert_and_check(input string name, input logic [15:0] length, input bit restart_while_busy,
-                                     input int tolerance = 0);
+                                     input int tolerance = 0, input int change_to = -1,
+                                     input bit write_at_start = 1'b0);
         int     length_used;
         int     seen;
         real    ideal;
-        bit     accepted_ok, ended_ok, matched, near_ideal, held;
+        real    change_delay;
+        bit     accepted_ok, ended_ok, matched, near_ideal, held, changed_ok;
         logic   busy_then, done_then, timeout_then;
         string  detail;
 
         length_used = effective(length);
-        window = length;
-        begin_record();
-        pulse_start();
+        if (write_at_start) begin
+            begin_record();
+            pulse_start_with_window(length);
+        end else begin
+            window = length;
+            begin_record();
+            pulse_start();
+        end
+        changed_ok = 1'b1;
+        if (change_to >= 0) begin
+            change_delay = uniform(50.0, 0.97 * (ARM_CYCLES * CLK_PERIOD + length_used * 1000.0 / flat_mhz));
+            fork
+                begin
+                    #(change_delay);
+                    window = change_to[15:0];
+                    if (busy !== 1'b1)
+                        changed_ok = 1'b0;
+                end
+            join_none
+        end
         busy_then = busy;
         done_then = done;
         timeout_then = timeout;
@@ -319,15 +355,21 @@ module tsense_ctrl_check;
 
         repeat (4) @(negedge clk);
         held = done === 1'b1 && busy === 1'b0 && int'(code) == seen;
+        if (change_to >= 0)
+            changed_ok = changed_ok && window === change_to[15:0];
 
         detail = $sformatf("window=%0d ptat=%.2f flat=%.2f MHz code=%0d model=%0d..%0d over %0d requests ideal=%.2f done=%b timeout=%b busy=%b latency=%0d clk",
                            length, ptat_mhz, flat_mhz, seen, model_low, model_high, model_requests, ideal,
                            done, timeout, busy, latency);
+        if (change_to >= 0)
+            detail = {detail, $sformatf(" window pin set to %0d at %.0f ns after the start", change_to, change_delay)};
+        if (!changed_ok)
+            detail = {detail, " (the change did not fall while busy)"};
         if (!accepted_ok)
             detail = {detail, $sformatf(" not accepted (busy=%b done=%b timeout=%b after start)", busy_then, done_then, timeout_then)};
         if (!held)
             detail = {detail, " code or done not held"};
-        check(name, accepted_ok && ended_ok && matched && near_ideal && held, detail);
+        check(name, accepted_ok && ended_ok && matched && near_ideal && held && changed_ok, detail);
     endtask
 
     // A conversion that must end with timeout, by the stall watch or at the latest by the timer.
@@ -353,6 +395,23 @@ module tsense_ctrl_check;
         end
         wait_done(wait_limit(length), 1'b0);
         check_timeout(name, length);
+    endtask
+
+    // A PTAT ring that stops for good once a fraction of the window has passed after arm. Late stops
+    // come after the stall watch's last tick, and the end probe must find the ring dead.
+    task automatic ptat_stops_for_good(input string name, input real fraction, input logic [15:0] length);
+        real stop_delay;
+        window = length;
+        begin_record();
+        pulse_start();
+        stop_delay = ARM_CYCLES * CLK_PERIOD + fraction * effective(length) * 1000.0 / flat_mhz;
+        #(stop_delay - ($realtime - accepted));
+        ptat_ring.stop();
+        wait_done(wait_limit(length), 1'b0);
+        check_timeout(name, length);
+        check({name, "_code"}, code === 17'd0, $sformatf("stop at %.1f%% of the window, %.0f ns after the start: code=%0d",
+                                                      100.0 * fraction, stop_delay, code));
+        set_rings(ptat_mhz, flat_mhz);
     endtask
 
     // A ring that starts delay ns after the accepted start. A PTAT ring that missed the probe must end
@@ -471,8 +530,8 @@ module tsense_ctrl_check;
     real   pair_flat [7];
 
     initial begin
-        pair_names = '{"typical_x1p05", "x0p93", "x1p22", "both_slow", "both_fast", "ptat_slow_flat_fast", "ptat_fast_flat_slow"};
-        pair_ptat = '{PTAT_TYPICAL, 58.7, 77.0, PTAT_SLOW, PTAT_FAST, PTAT_SLOW, PTAT_FAST};
+        pair_names = '{"typical_x1p03", "x0p93", "x1p22", "both_slow", "both_fast", "ptat_slow_flat_fast", "ptat_fast_flat_slow"};
+        pair_ptat = '{PTAT_TYPICAL, 0.93 * FLAT_TYPICAL, 1.22 * FLAT_TYPICAL, PTAT_SLOW, PTAT_FAST, PTAT_SLOW, PTAT_FAST};
         pair_flat = '{FLAT_TYPICAL, FLAT_TYPICAL, FLAT_TYPICAL, FLAT_SLOW, FLAT_FAST, FLAT_FAST, FLAT_SLOW};
     end
 
@@ -612,6 +671,44 @@ module tsense_ctrl_check;
         set_rings(PTAT_TYPICAL, FLAT_TYPICAL);
         unseen_stall("ptat_stall_200ns_unseen", window_cycles(0.5, 1000), 200.0, 16'd1000);
         convert_and_check("after_stalls", 16'd1000, 1'b0);
+
+        // PTAT rings that stop for good near the window's end, at the slow and the fast rate pairs, in a
+        // window of 2,000 flat cycles and in the 12,500 of a 250 us conversion
+        begin
+            real fractions [4];
+            string labels [4];
+            fractions = '{0.90, 0.95, 0.97, 0.99};
+            labels = '{"90", "95", "97", "99"};
+            foreach (fractions[index]) begin
+                set_rings(PTAT_SLOW, FLAT_SLOW);
+                ptat_stops_for_good({"ptat_stops_at_", labels[index], "_slow"}, fractions[index], 16'd2000);
+                set_rings(PTAT_FAST, FLAT_FAST);
+                ptat_stops_for_good({"ptat_stops_at_", labels[index], "_fast"}, fractions[index], 16'd2000);
+            end
+            set_rings(PTAT_SLOW, FLAT_SLOW);
+            ptat_stops_for_good("ptat_stops_at_99_slow_window_12500", 0.99, 16'd12500);
+            set_rings(PTAT_FAST, FLAT_FAST);
+            ptat_stops_for_good("ptat_stops_at_99_fast_window_12500", 0.99, 16'd12500);
+            convert_and_check("after_late_stops", 16'd2000, 1'b0);
+        end
+
+        // The window pin changed while busy, to a smaller and to a larger value, at the slow, fast and
+        // typical rate pairs; then a start accepted right after the conversion, which takes the changed
+        // value, and one with the pin written in the clk cycle of the start.
+        for (int index = 0; index < 3; index++) begin
+            int smaller, larger;
+            set_rings(index == 0 ? PTAT_SLOW : index == 1 ? PTAT_FAST : PTAT_TYPICAL,
+                      index == 0 ? FLAT_SLOW : index == 1 ? FLAT_FAST : FLAT_TYPICAL);
+            smaller = 2 + $urandom(seed) % 300;
+            larger = 3000 + $urandom(seed) % 20000;
+            convert_and_check($sformatf("window_smaller_while_busy_%0d", index), 16'd2000, 1'b0, 0, smaller);
+            convert_and_check($sformatf("start_after_smaller_%0d", index), smaller[15:0], 1'b0);
+            convert_and_check($sformatf("window_larger_while_busy_%0d", index), 16'd1000, 1'b0, 0, larger);
+            convert_and_check($sformatf("start_after_larger_%0d", index), larger[15:0], 1'b0);
+            convert_and_check($sformatf("window_zero_while_busy_%0d", index), 16'd500, 1'b0, 0, 0);
+            convert_and_check($sformatf("window_written_at_start_%0d", index), 16'(5 + $urandom(seed) % 3000), 1'b0,
+                              0, -1, 1'b1);
+        end
 
         // the longest windows at the fastest flat rate, where the flat count runs on past 65,535
         set_rings(PTAT_FAST, RING_LIMIT);

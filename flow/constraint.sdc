@@ -138,10 +138,10 @@ if {$late_clocks} {
   # finished_sync synchronise it.
   set_false_path -from [register {finished$*}] -to [register_pin {finished_meta$*} D]
 
-  # code_held takes the PTAT count once a conversion, on the edge at which arm falls. The PTAT gate
-  # closed with the request at least two clk cycles before, since its fall had to pass the
+  # hold_register takes the PTAT count once a conversion, on the edge at which arm falls. The PTAT
+  # gate closed with the request at least two clk cycles before, since its fall had to pass the
   # synchroniser, so the count stands still.
-  set_false_path -from [get_clocks $ptat_clocks] -to [get_pins -of_objects [registers {code_held*} 17] -filter "name==D"]
+  set_false_path -from [get_clocks $ptat_clocks] -to [get_pins -of_objects [registers {hold_register.q*} 17] -filter "name==D"]
 
   # alive samples the probe count one clk cycle after the PTAT gate closed, at the start's probe and
   # at the end probe, when it stands still.
@@ -166,9 +166,9 @@ if {$late_clocks} {
   set_false_path -from [register {flat_clear$*}] -to [get_clocks $flat_clocks]
   set_false_path -from [register {ptat_clear$*}] -to [get_clocks $ptat_clocks]
 
-  # window_taken changes only at the accepted start, while arm is low and the flat gate closed, and
-  # holds until the next one, so the flat compare sees a constant.
-  set_false_path -from [registers {window_taken*} 16] -to [get_clocks $flat_clocks]
+  # window_register changes only at the accepted start, while arm is low and the flat gate is
+  # closed, and holds until the next one, so the flat compare sees a constant.
+  set_false_path -from [registers {window_register.q*} 16] -to [get_clocks $flat_clocks]
 }
 
 # The timer's later stages, phase and stalled are held clear while idle, and their first clock edge

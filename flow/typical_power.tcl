@@ -70,7 +70,7 @@ set register_clocks [dict create \
   ripple [get_clocks {ptat_stage_* window_stage_* timer_stage_*}] \
   ring_slow {window_high ptat_tick request_fall} \
   clk {clk stall_tick}]
-set gate_cells [dict create ptat {ptat_gate.*} flat {flat_gate.*} clk {control_gate.* window_gate.* hold_gate.*}]
+set gate_cells [dict create ptat {ptat_gate.*} flat {flat_gate.*} clk {control_gate.* window_register.gate.* hold_register.gate.*}]
 set group_of [dict create]
 
 # A port's net carries the port's name.

@@ -71,22 +71,16 @@ module tsense_ctrl (
     // control clock while it runs idle. Every compare reads them, and they reach the flat domain only
     // while its gate is closed.
     logic        accept;
-    logic        window_clock;
     logic [15:0] window_taken;
     logic [15:0] window_length;
 
-    clock_gate window_gate (
-        .clock (control_clock),
-        .enable(accept),
-        .gated (window_clock)
+    held_register #(.WIDTH(16)) window_register (
+        .clock  (control_clock),
+        .take   (accept),
+        .reset_n(reset_done),
+        .d      (window),
+        .q      (window_taken)
     );
-
-    always_ff @(posedge window_clock or negedge reset_done) begin
-        if (!reset_done)
-            window_taken <= 16'd0;
-        else
-            window_taken <= window;
-    end
 
     assign window_length = (window_taken < 16'd2) ? 16'd2 : window_taken;
 
@@ -146,24 +140,18 @@ module tsense_ctrl (
     logic        listen;
     logic [16:0] ptat_heard;
     logic        hold;
-    logic        hold_clock;
     logic [16:0] code_held;
 
     assign listen     = !arm || finished_sync;
     assign ptat_heard = ptat_count & {17{listen}};
 
-    clock_gate hold_gate (
-        .clock (control_clock),
-        .enable(hold),
-        .gated (hold_clock)
+    held_register #(.WIDTH(17)) hold_register (
+        .clock  (control_clock),
+        .take   (hold),
+        .reset_n(reset_done),
+        .d      (ptat_heard),
+        .q      (code_held)
     );
-
-    always_ff @(posedge hold_clock or negedge reset_done) begin
-        if (!reset_done)
-            code_held <= 17'd0;
-        else
-            code_held <= ptat_heard;
-    end
 
     // clk domain: sequencer
     // After arm falls, end_step walks the end probe: the PTAT gate opens for one clk cycle, the count
@@ -395,6 +383,36 @@ module ripple_counter #(
             else
                 count[stage] <= ~count[stage];
         end
+    end
+
+endmodule
+
+
+// Held register: takes d on the clock edges at which take is high, through a clock gate of its own, so
+// its flip-flops are clocked only then.
+module held_register #(
+    parameter int WIDTH = 16
+) (
+    input  logic             clock,
+    input  logic             take,
+    input  logic             reset_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic gated;
+
+    clock_gate gate (
+        .clock (clock),
+        .enable(take),
+        .gated (gated)
+    );
+
+    always_ff @(posedge gated or negedge reset_n) begin
+        if (!reset_n)
+            q <= '0;
+        else
+            q <= d;
     end
 
 endmodule

@@ -28,8 +28,10 @@ Xlogic vdd 0 clk rst_n start clk_ptat clk_flat busy done timeout
 .csparam window_length={window}
 
 .control
-* reltol 1e-3 with a 100 ps maximum step puts X 0.025% below a tight run at fast, 100 C (make tolerance)
-option reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* (make tolerance)
+option reltol=1e-3 method=trap
 set wr_singlescale
 set wr_vecnames
 save v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
@@ -62,7 +64,7 @@ while moved > 2e-3
   let held_runs = held_runs + 1
   alter vhold_ptat dc = $&level_ptat
   alter vhold_flat dc = $&level_flat
-  tran 50p 120n 0 100p
+  tran 50p 120n 0 200p
   let moved = 0
   foreach ring ptat flat
     meas tran first when v(clk_$ring)=$&half rise=1 td=20n
@@ -97,14 +99,14 @@ echo "rail_flat_v = $&level_flat"
 * the conversion, with the logic and the rails from above; reset drops the options, saves and alters
 alterparam logic_present=1
 reset
-option reltol=1e-3
+option reltol=1e-3 method=trap
 alter vhold_ptat dc = $&level_ptat
 alter vhold_flat dc = $&level_flat
 save v(clk_ptat) v(clk_flat) v(done) v(timeout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16)
 * At slow, -20 C the request falls near 6.4 us, and the synchroniser and the end probe raise done by
 * about 7.05 us.
-tran 50p 7.3u 0 100p
+tran 50p 7.3u 0 200p
 wrdata conversion1.dat v(clk_ptat) v(clk_flat)
 
 * logic outputs at the end of the run

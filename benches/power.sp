@@ -6,8 +6,10 @@ Vsupply supply 0 {vdd}
 .csparam vdd_level={vdd}
 
 .control
-* reltol 1e-3 with a 100 ps maximum step puts X 0.025% below a tight run at fast, 100 C (make tolerance)
-option reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* (make tolerance)
+option reltol=1e-3 method=trap
 set wr_singlescale
 set wr_vecnames
 save i(vsupply) v(supply) v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
@@ -40,7 +42,7 @@ while moved > 2e-3
   let held_runs = held_runs + 1
   alter vhold_ptat dc = $&level_ptat
   alter vhold_flat dc = $&level_flat
-  tran 50p 120n 0 100p
+  tran 50p 120n 0 200p
   let moved = 0
   foreach ring ptat flat
     meas tran first when v(clk_$ring)=$&half rise=1 td=20n
@@ -72,7 +74,7 @@ echo "held_runs = $&held_runs"
 echo "rail_ptat_v = $&level_ptat"
 echo "rail_flat_v = $&level_flat"
 
-tran 50p 2.5u 0 100p
+tran 50p 2.5u 0 200p
 meas tran supply_current avg i(vsupply) from=0.5u to=2.5u
 let analog_uw = -supply_current * vdd_level * 1e6
 echo "analog_uw = $&analog_uw"

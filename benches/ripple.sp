@@ -10,8 +10,10 @@ Vripple_low supply middle pulse(0 -25m 50n 1n 1n 49n 100n)
 .csparam vdd_level={vdd}
 
 .control
-* reltol 1e-3 with a 100 ps maximum step puts X 0.025% below a tight run at fast, 100 C (make tolerance)
-option reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* (make tolerance)
+option reltol=1e-3 method=trap
 set wr_singlescale
 set wr_vecnames
 save v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
@@ -49,7 +51,7 @@ while moved > 2e-3
   let held_runs = held_runs + 1
   alter vhold_ptat dc = $&level_ptat
   alter vhold_flat dc = $&level_flat
-  tran 50p 120n 0 100p
+  tran 50p 120n 0 200p
   let moved = 0
   foreach ring ptat flat
     meas tran first when v(clk_$ring)=$&half rise=1 td=20n
@@ -81,7 +83,7 @@ echo "held_runs = $&held_runs"
 echo "rail_ptat_v = $&level_ptat"
 echo "rail_flat_v = $&level_flat"
 
-tran 50p 5.5u 0 100p
+tran 50p 5.5u 0 200p
 wrdata ripple1.dat v(clk_ptat) v(clk_flat)
 
 * The rippled run starts from the quiet rails. Held runs cannot average over whole ring periods and
@@ -89,7 +91,7 @@ wrdata ripple1.dat v(clk_ptat) v(clk_flat)
 * corner, 100 C.
 alter @vripple_high[pulse] = [ 0 25m 0 1n 1n 49n 100n ]
 alter @vripple_low[pulse] = [ 0 -25m 50n 1n 1n 49n 100n ]
-tran 50p 5.5u 0 100p
+tran 50p 5.5u 0 200p
 wrdata ripple2.dat v(clk_ptat) v(clk_flat)
 
 echo "vdd1 $&vdd_level" >> ripple.values

@@ -13,8 +13,10 @@ XMprobe_b probe_b probe 0 0 sg13_lv_nmos w=0.15u l=0.13u
 .csparam vdd_level={vdd}
 
 .control
-* reltol 1e-3 with a 100 ps maximum step puts X 0.025% below a tight run at fast, 100 C (make tolerance)
-option reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* (make tolerance)
+option reltol=1e-3 method=trap
 set wr_singlescale
 set wr_vecnames
 * Seeded samples take the two supply ends only, because the unseeded runs show the reading
@@ -67,7 +69,7 @@ foreach level $levels
     let held_runs = held_runs + 1
     alter vhold_ptat dc = $&level_ptat
     alter vhold_flat dc = $&level_flat
-    tran 50p 120n 0 100p
+    tran 50p 120n 0 200p
     let moved = 0
     foreach ring ptat flat
       meas tran first when v(clk_$ring)=$&half rise=1 td=20n
@@ -99,7 +101,7 @@ foreach level $levels
   echo "rail_ptat_v = $&level_ptat"
   echo "rail_flat_v = $&level_flat"
 
-  tran 50p 5.5u 0 100p
+  tran 50p 5.5u 0 200p
   wrdata supply{$&run}.dat v(clk_ptat) v(clk_flat)
   echo "vdd{$&run} $level" >> supply.values
   echo "start{$&run} 0.5e-6" >> supply.values

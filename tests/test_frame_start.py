@@ -13,7 +13,7 @@ while moved > 2e-3
   if held_runs >= 6
     break
   end
-  tran 50p 120n 0 100p
+  tran 50p 120n 0 200p
 end
 echo "rail_flat_v = $&level_flat"
 """
@@ -21,7 +21,7 @@ echo "rail_flat_v = $&level_flat"
 
 def deck(block=BLOCK, indent=""):
     inner = "".join(indent + line + "\n" if line else "\n" for line in block.splitlines())
-    return f"* title\n.control\nlet half = 0.6\n{inner}tran 50p 5.5u 0 100p\n.endc\n.end\n"
+    return f"* title\n.control\nlet half = 0.6\n{inner}tran 50p 5.5u 0 200p\n.endc\n.end\n"
 
 
 def write_decks(folder, texts):
@@ -56,7 +56,7 @@ def test_every_bench_must_hold_the_same_block(tmp_path):
 def test_the_project_benches_share_their_block():
     running = frame_start.running_start()
     assert running.count(frame_start.STOP) == 1
-    assert "tran 50p 120n 0 100p" in running
+    assert "tran 50p 120n 0 200p" in running
 
 
 def test_the_study_starts_from_the_benches_own_state():

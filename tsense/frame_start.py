@@ -6,6 +6,7 @@ typical, 100 C and slow, -20 C, and its change from the running start, and write
 
 import argparse
 import csv
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -48,7 +49,7 @@ DECK = """
 Vsupply supply 0 {vdd}
 .temp {temp}
 .control
-option reltol={reltol}
+option reltol={reltol} method={method}
 set wr_singlescale
 set wr_vecnames
 save v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
@@ -93,7 +94,7 @@ def running_start(folder=ROOT / "benches"):
     return found[DECKS[0]]
 
 
-def start_lines(name, running, step="100p"):
+def start_lines(name, running, step="200p"):
     """Control lines that leave the hold levels set for the main run, for one start of STARTS."""
     shifts = {start: shift for start, _, shift, _ in STARTS}
     if name not in shifts:
@@ -101,7 +102,7 @@ def start_lines(name, running, step="100p"):
     for line in (STOP, LIMIT):
         if running.count(line) != 1:
             raise MeasurementError(f"the running-start block has no single {line!r}")
-    running = running.replace("0 100p", f"0 {step}")
+    running = re.sub(r"^(tran 50p \S+ 0) \S+$", rf"\1 {step}", running, flags=re.M)
     if name == "former":
         return ("let level_ptat = 0.5\nlet level_flat = 0.5\nalter vhold_ptat dc = 0.5\nalter vhold_flat dc = 0.5\n"
                 "alter @vhold_gate[pwl] = [ 0 1 1p 0 ]\n")
@@ -114,10 +115,10 @@ def start_lines(name, running, step="100p"):
     return running
 
 
-def deck(name, running, corner, temp, reltol="1e-3", step="100p"):
+def deck(name, running, corner, temp, reltol="1e-3", step="200p", method="trap"):
     vdd = CORNERS[corner]["vdd"]
-    return DECK.format(frame=frame(), vdd=vdd, temp=temp, reltol=reltol, half=vdd / 2, initial=INITIAL,
-                       start=start_lines(name, running, step), step=step)
+    return DECK.format(frame=frame(), vdd=vdd, temp=temp, reltol=reltol, method=method, half=vdd / 2,
+                       initial=INITIAL, start=start_lines(name, running, step), step=step)
 
 
 def one(simulator, running, corner, temp, name):

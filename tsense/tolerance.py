@@ -15,20 +15,21 @@ from . import frame_start
 from .spice import CORNERS, Simulator
 from .waveform import MeasurementError, ratio, read_table
 
-# (reltol, maximum step); the first is the reference
-SETTINGS = (("1e-5", "20p"), ("1e-4", "100p"), ("1e-4", "200p"), ("1e-3", "100p"), ("1e-3", "200p"),
-            ("1e-3", "500p"))
+# (reltol, maximum step, integration method); the first is the reference, the last the benches' own
+SETTINGS = (("1e-5", "20p", "gear"), ("1e-4", "100p", "gear"), ("1e-4", "200p", "gear"),
+            ("1e-3", "100p", "gear"), ("1e-3", "200p", "gear"), ("1e-3", "500p", "gear"),
+            ("1e-3", "100p", "trap"), ("1e-3", "200p", "trap"))
 
 
-def one(folder, running, reltol, step):
-    simulator = Simulator.at_corner(Path(folder) / f"reltol{reltol}_step{step}", "fast")
+def one(folder, running, reltol, step, method):
+    simulator = Simulator.at_corner(Path(folder) / f"reltol{reltol}_step{step}_{method}", "fast")
     started = time.time()
-    simulator.run(f"tolerance {reltol} {step}",
-                  frame_start.deck("running", running, "fast", CORNERS["fast"]["temp"], reltol, step))
+    simulator.run(f"tolerance {reltol} {step} {method}",
+                  frame_start.deck("running", running, "fast", CORNERS["fast"]["temp"], reltol, step, method))
     vdd = CORNERS["fast"]["vdd"]
     table = read_table(simulator.folder / "clocks.dat")
     x, f_ptat, f_flat = ratio(table, "v(clk_ptat)", "v(clk_flat)", vdd / 2, 0.5e-6, 5.5e-6)
-    return {"reltol": reltol, "step": step, "x": x, "f_ptat_mhz": f_ptat / 1e6, "f_flat_mhz": f_flat / 1e6,
+    return {"reltol": reltol, "step": step, "method": method, "x": x, "f_ptat_mhz": f_ptat / 1e6, "f_flat_mhz": f_flat / 1e6,
             "seconds": time.time() - started}
 
 
@@ -47,7 +48,7 @@ def main(argv):
     reference = rows[0]["x"]
     for row in rows:
         row["x_error_pct"] = 100 * (row["x"] / reference - 1)
-        print(f"reltol {row['reltol']:>5} step {row['step']:>5}: X {row['x']:.6f} ({row['x_error_pct']:+.4f}%), "
+        print(f"reltol {row['reltol']:>5} step {row['step']:>5} {row['method']}: X {row['x']:.6f} ({row['x_error_pct']:+.4f}%), "
               f"f_ptat {row['f_ptat_mhz']:.3f} MHz, f_flat {row['f_flat_mhz']:.3f} MHz, {row['seconds']:.0f} s")
     with open(Path(args.folder) / "tolerance.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

@@ -29,7 +29,7 @@ Xlogic vdd 0 clk rst_n start clk_ptat clk_flat busy done timeout
 
 .control
 * Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
-* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in under 60% of its time
 * (make tolerance)
 option reltol=1e-3 method=trap
 set wr_singlescale

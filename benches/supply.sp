@@ -14,7 +14,7 @@ XMprobe_b probe_b probe 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 .control
 * Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
-* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in 60% of its time
+* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in under 60% of its time
 * (make tolerance)
 option reltol=1e-3 method=trap
 set wr_singlescale

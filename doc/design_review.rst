@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice by reading and hand calculation before any simulation, a third time
 after the first cut was built, with two trial simulations beside it, and a fourth time after the built
-design's sign-off, with trial operating points of the bias generator. One table holds the faults that
+design's sign-off, with trial operating points of the bias generator, and a fifth time after the
+conversion logic off the ring rate had landed, with review cases run against its ports. One table holds the faults that
 the model, the self-checking logic bench and the routed logic showed when they were built; no separate
 review read them. Each finding is kept here with its fix and the test or run that covers it.
 A case that is not covered yet stands in ``signoff/pending`` under the key given in the last column.
@@ -376,3 +377,60 @@ and 8 concern the bias generator, the start-up and their benches, and were built
      - medium
      - A 17-bit window counter, and the request can rise only before the count's first rollover.
      - logic_bench: windows 65,535 and 65,520 with the flat ring at 120 MHz
+
+Fifth review: the logic off the ring rate, as landed
+----------------------------------------------------
+
+The landed logic was read as built (RTL, constraints, the flow's power report and the gate-latch note),
+its CI was rerun on a clean clone, and the RTL was run against review cases of its ports alone. Rows 1
+and 2 concern the power figures, rows 3 and 4 faults of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With only the gates, the first stages and the request at the ring rate, the logic read 45.1 uW
+       (41.6 uW of it scaling with the ring rates at 66.3 MHz and 63.1 MHz), so the total was 66.1 uW
+       against the 60 uW row. The plan had assumed about half the energy per ring edge that the report
+       gives.
+     - high
+     - Rings near 51 MHz at typical, 25 C, with f_P at slow, -20 C at least 33 MHz at both supply ends.
+       As built, the cascoded bias generator runs them at 53.4 MHz and 51.9 MHz, and the logic reads
+       36.7 uW with the end probe and the window registers of rows 3 and 4 (flow bench on commit
+       9ff8825); the total is 56.2 uW.
+     - flow bench (power_logic), power bench (power_analog) and the power_total_uw goal;
+       resolution_frequency, resolution_lsb and ptat_frequency_supply
+   * - 2
+     - The power pass sums every internal-power group of an input pin, so the flip-flops' clock-pin
+       energy is counted twice: 45.1 uW stock against 33.1 uW with the unconditional group taken out
+       of a copy of the library.
+     - medium
+     - No design change. The row keeps the stock report's figure, and the datasheet says so. The
+       once-counted figure is from a check outside the flow on the logic of the time, and was not
+       rerun on the logic as it stands.
+     - flow bench; the datasheet's power table
+   * - 3
+     - A PTAT ring that stops for good in about the last 1.6 us of the window ends with done, no
+       timeout and a legal code, up to about 0.8% low in a 12,500-cycle window, because the stall
+       watch ends with the window.
+     - medium
+     - Once the request's fall has come through the synchroniser, the PTAT count is held in
+       code_held, the PTAT gate opens for one clk cycle, and a count that did not move ends the
+       conversion with timeout and code 0 (note "A PTAT ring that stopped near the window's end gave a
+       short code flagged valid").
+     - logic_bench: ptat_stops_at_90, 95, 97 and 99 at the slow and the fast rate pairs, and
+       ptat_stops_at_99 in a 12,500-cycle window at both
+   * - 4
+     - The timer's overrun compare and the ring-rate window compare read the window pin live, so a
+       value written while busy ends the running conversion with timeout.
+     - medium
+     - window_taken takes the pin at the accepted start, clocked once a conversion through its own
+       gate behind the control gate, and every compare reads it (note "The window pin was read live").
+     - logic_bench: window_smaller_while_busy, window_larger_while_busy and window_zero_while_busy at
+       three rate pairs, start_after_smaller and start_after_larger, window_written_at_start

@@ -21,7 +21,7 @@ the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
 
 ## Results
 
-Figures from one `signoff run signoff/tsense.toml` on commit 9dc2142 (26.9 minutes on 8 cores), with the
+Figures from one `make signoff` on commit b3344fa (24.1 minutes on 8 cores, every planted fault run), with the
 core, converter and start-up simulated from their extracted layouts, the mirror bank, rings and buffers
 from their schematics, the model from block benches at each corner, the logic in Icarus and the routed
 logic from the stock OpenROAD flow. Each is the worst over the corner points and samples of its row. The
@@ -30,34 +30,34 @@ budget, the power split and the CPU time.
 
 | Row | Worst figure | Limit | Source | Status |
 |---|---|---|---|---|
-| reading_typical | 0.41 C (typical, 25 C) | at most 2.0 C | whole circuit | met |
-| conversion_corners | 0.48 counts (typical, 100 C) | at most 2 | whole circuit | met |
-| supply_shift | 0.23 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.21 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
+| reading_typical | 0.40 C (typical, 25 C) | at most 2.0 C | whole circuit | met |
+| conversion_corners | 0.49 counts (typical, 100 C) | at most 2 | whole circuit | met |
+| supply_shift | 0.20 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.23 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.11 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB (fast, 100 C) | at least 40 dB | bias generator | met |
 | psrr_flat_dc | 54.1 dB (fast, 100 C) | at least 40 dB | bias generator | met |
 | psrr_ptat_10mhz | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator | met |
 | psrr_flat_10mhz | 35.3 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| startup | 18.1 us (slow, -20 C) | at most 20 us | whole circuit | met |
+| startup | 18.2 us (slow, -20 C) | at most 20 us | whole circuit | met |
 | stability_core | 85.2 deg (fast, 100 C) | at least 60 deg | bias generator | met |
 | stability_converter | 67.8 deg (slow, -20 C) | at least 60 deg | bias generator | met |
 | power_analog | 19.5 uW (typical) | at most 60 uW | whole circuit | met |
-| power_logic | 37.7 uW (typical library) | at most 60 uW | routed power report | met |
+| power_logic | 36.7 uW (typical library) | at most 60 uW | routed power report | met |
 | model_agreement | 0.39 C (typical) | at most 1.0 C | model against whole circuit | met |
 | resolution_frequency | 33.6 MHz (slow) | at least 30 MHz | model | met |
 | resolution_lsb | 0.039 C (slow) | at most 0.05 C | model | met |
 | error_trimmed | 1.49 C (slow, 5 samples) | at most 2.0 C | model | met |
 | error_trimmed_stretch | 1.49 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
 | error_untrimmed | 17.8 C (typical, 5 samples) | reported | model | |
-| logic_bench | 0 of 286 checks failed | 0 | RTL | met |
+| logic_bench | 0 of 325 checks failed | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | route_violations | 0 | 0 | routed logic | met |
-| setup and hold slack | 4.504 ns and 0.286 ns (slow), 6.258 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
+| setup and hold slack | 4.500 ns and 0.286 ns (slow), 6.259 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 33.7 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
 | psrr_ptat_10mhz_ac (own row) | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.3 mV (fast, 100 C) | at most 40 mV | bias generator | met |
-| goal power_total_uw | 57.2 uW | at most 60 uW | analog plus logic | met |
+| goal power_total_uw | 56.2 uW | at most 60 uW | analog plus logic | met |
 
 The drawn core, converter and start-up pass their own configurations (SIGNOFF PASS), the start-up's
 released pull at 0.012 nA against 1 nA.

@@ -53,11 +53,11 @@ where g is a design constant from the typical corner and a and b are trimmed per
 | clk | in | system clock, 10 MHz |
 | rst_n | in | asynchronous reset, synchronous release |
 | start | in | starts one conversion, ignored while busy |
-| window[15:0] | in | conversion length in flat-ring cycles, values below 2 count as 2 |
+| window[15:0] | in | conversion length in flat-ring cycles, values below 2 count as 2; taken at the accepted start, so a value written while busy applies to the next conversion |
 | clk_ptat, clk_flat | in | buffered ring clocks |
 | busy, done | out | conversion running, result valid |
-| timeout | out | the PTAT ring was not running at the start, a ring stalled inside the window, or the conversion overran; done rises with it and code reads 0 |
-| code[16:0] | out | PTAT cycles counted in the window while done is high, 0 otherwise |
+| timeout | out | the PTAT ring was not running at the start or at the window's end, a ring stalled inside the window, or the conversion overran; done rises with it and code reads 0 |
+| code[16:0] | out | PTAT cycles counted in the window, held, while done is high and timeout low; 0 otherwise |
 
 ## Operating point
 
@@ -90,13 +90,13 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 | Supply | 1.08 V | 1.20 V | 1.32 V | specification |
 | Temperature | -20 C | | 100 C | specification |
 | f_ptat | 33.6 MHz (slow, -20 C, 1.32 V) | 53.4 MHz (25 C) | 94.5 MHz (fast, 100 C) | supply and conversion benches |
-| f_flat | 37.4 MHz (slow, -20 C) | 51.9 MHz (25 C) | 79.6 MHz (fast, 100 C) | conversion bench |
+| f_flat | 37.4 MHz (slow, -20 C) | 51.9 MHz (25 C) | 79.7 MHz (fast, 100 C) | conversion bench |
 | One count in a 250 µs conversion | | | 0.039 C (slow) | model |
 | Error after two-point trim, 5 samples a corner | | 0.07 C (unseeded) | 1.49 C (slow, sample 3) | model |
 | Error before trim, typical trim | | 0.05 C (unseeded) | 17.8 C (typical, sample 1) | model |
 | DC supply rejection of i_ptat and i_flat | 47.2 dB and 54.1 dB (fast, 100 C) | | | psrr bench |
 | Analog power | | 19.5 µW | | power bench |
-| Logic power | | 37.7 µW | | routed power report |
+| Logic power | | 36.7 µW | | routed power report |
 | Area, drawn core, converter, start-up | | 15,515 µm² | | layouts |
 
 The mirror bank, rings and buffers are not drawn yet. Their cap_cmim alone takes about 16,000 µm².
@@ -116,45 +116,45 @@ schematic, typical corner) follows the power law within 0.45%, with k of 0.68 at
 
 ## Results against the specification
 
-From one `signoff run signoff/tsense.toml` on commit 9dc2142 (26.9 minutes on 8 cores, 187.7 CPU minutes
-for the four configurations, with two planted faults failing to apply, which commit 0557e49 mended; the
-faults' own run is under CPU time). The core, converter and start-up are simulated from their extracted
+From one `make signoff` on commit b3344fa (every configuration, 24.1 minutes on 8 cores and
+166.5 CPU minutes, with every planted fault applied and caught). Its routed logic is that of commit
+9ff8825, on which the flow bench gave the same figures twice. The core, converter and start-up are simulated from their extracted
 layouts, the mirror bank, rings and buffers from their schematics with estimated wire loads. Each figure
 is the worst over the corner points and samples that its row names.
 
 | Row | Worst figure | Where | Limit | Source | Status |
 |---|---|---|---|---|---|
-| reading_typical | 0.41 C | typical, 25 C | at most 2.0 C | whole circuit with the logic | met |
-| conversion_corners | 0.48 counts | typical, 100 C | at most 2 counts | whole circuit with the logic | met |
-| supply_shift | 0.23 C | fast, 100 C | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.21 C | typical, 100 C, sample 4 | at most 1.0 C | whole circuit | met |
+| reading_typical | 0.40 C | typical, 25 C | at most 2.0 C | whole circuit with the logic | met |
+| conversion_corners | 0.49 counts | typical, 100 C | at most 2 counts | whole circuit with the logic | met |
+| supply_shift | 0.20 C | fast, 100 C | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.23 C | typical, 100 C, sample 4 | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.11 C | slow, -20 C | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
 | psrr_flat_dc | 54.1 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
 | psrr_ptat_10mhz | 34.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
 | psrr_flat_10mhz | 35.3 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
-| startup | 18.1 µs | slow, -20 C | at most 20 µs | whole circuit | met |
+| startup | 18.2 µs | slow, -20 C | at most 20 µs | whole circuit | met |
 | stability_core | 85.2 deg | fast, 100 C | at least 60 deg | bias generator, loop opened | met |
 | stability_converter | 67.8 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
 | power_analog | 19.5 µW | typical, 25 C | at most 60 µW | whole circuit | met |
-| power_logic | 37.7 µW | typical library | at most 60 µW | routed power report | met |
+| power_logic | 36.7 µW | typical library | at most 60 µW | routed power report | met |
 | model_agreement | 0.39 C | typical | at most 1.0 C | model against the whole circuit | met |
 | resolution_frequency | 33.6 MHz | slow | at least 30 MHz | model | met |
 | resolution_lsb | 0.039 C | slow | at most 0.05 C | model | met |
 | error_trimmed | 1.49 C | slow, sample 3 | at most 2.0 C | model | met |
 | error_trimmed_stretch | 1.49 C | slow, sample 3 | at most 1.5 C | model | met (stretch) |
 | error_untrimmed | 17.8 C | typical, sample 1 | reported | model | |
-| logic_bench | 0 failed checks of 286 | | 0 | RTL in Icarus | met |
+| logic_bench | 0 failed checks of 325 | | 0 | RTL in Icarus | met |
 | logic_reset | 0 unknown bits | | 0 | RTL in Icarus | met |
 | route_violations | 0 | | 0 | routed logic | met |
-| setup_slack_slow | 4.504 ns | slow library | at least 0 | routed logic | met |
+| setup_slack_slow | 4.500 ns | slow library | at least 0 | routed logic | met |
 | hold_slack_slow | 0.286 ns | slow library | at least 0 | routed logic | met |
-| setup_slack_fast | 6.258 ns | fast library | at least 0 | routed logic | met |
+| setup_slack_fast | 6.259 ns | fast library | at least 0 | routed logic | met |
 | hold_slack_fast | 0.120 ns | fast library | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 33.7 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
 | psrr_ptat_10mhz_ac (own row) | 34.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.3 mV | fast, 100 C | at most 40 mV | bias generator, operating point | met |
-| goal power_total_uw | 57.2 µW | typical | at most 60 µW | power_analog plus power_logic | met |
+| goal power_total_uw | 56.2 µW | typical | at most 60 µW | power_analog plus power_logic | met |
 
 The planted faults are the PTAT gate-filter capacitor returned to vss (caught by psrr_ptat_10mhz_ac),
 the PTAT copy's cascode gate on the copy's own gate line (caught by cascode_vsd_spread, whose spread
@@ -166,10 +166,10 @@ Supply shift per corner point (supply bench, same run). The seeded samples run a
 
 | Corner | -20 C | 100 C |
 |---|---|---|
-| typical | 0.11 C | 0.17 C |
-| slow | 0.16 C | 0.13 C |
-| fast | 0.07 C | 0.23 C |
-| typical, five mismatch samples | | 0.11 C to 0.21 C |
+| typical | 0.10 C | 0.18 C |
+| slow | 0.16 C | 0.14 C |
+| fast | 0.06 C | 0.20 C |
+| typical, five mismatch samples | | 0.11 C to 0.23 C |
 
 ![Reading against supply](plots/reading_against_supply.png)
 
@@ -179,11 +179,11 @@ with the 1% times of each current and each filtered gate line (a gate line count
 
 | Corner | Temperature | Row figure | i_ptat | i_flat | PTAT gate line | CTAT gate line |
 |---|---|---|---|---|---|---|
-| typical | -20 C | 14.4 µs | 13.0 µs | 14.4 µs | 12.3 µs | 14.3 µs |
+| typical | -20 C | 14.5 µs | 13.0 µs | 14.5 µs | 12.3 µs | 14.3 µs |
 | typical | 100 C | 12.4 µs | 12.4 µs | 11.6 µs | 12.1 µs | 11.1 µs |
-| slow | -20 C | 18.1 µs | 16.2 µs | 18.1 µs | 15.1 µs | 17.9 µs |
+| slow | -20 C | 18.2 µs | 16.1 µs | 18.2 µs | 15.1 µs | 17.8 µs |
 | slow | 100 C | 15.1 µs | 15.1 µs | 14.9 µs | 14.7 µs | 14.0 µs |
-| fast | -20 C | 11.1 µs | 10.5 µs | 11.1 µs | 10.0 µs | 11.0 µs |
+| fast | -20 C | 11.1 µs | 10.4 µs | 11.1 µs | 10.0 µs | 11.0 µs |
 | fast | 100 C | 10.4 µs | 10.4 µs | 8.6 µs | 10.3 µs | 10.5 µs |
 
 ![Start-up of both currents at slow, -20 C](plots/startup_currents.png)
@@ -211,13 +211,13 @@ benches start at their running level").
 
 | Corner | Temperature | f_ptat | f_flat | X | Reading |
 |---|---|---|---|---|---|
-| typical, 1.2 V | -20 C | 42.5 MHz | 46.9 MHz | 0.9060 | -20.23 C |
-| typical, 1.2 V | 25 C | 53.4 MHz | 51.9 MHz | 1.0290 | 24.59 C |
-| typical, 1.2 V | 100 C | 73.8 MHz | 61.6 MHz | 1.1976 | 99.95 C |
-| slow, 1.08 V | -20 C | 33.7 MHz | 37.4 MHz | 0.9011 | -21.87 C |
-| slow, 1.08 V | 100 C | 59.7 MHz | 49.5 MHz | 1.2048 | 103.54 C |
+| typical, 1.2 V | -20 C | 42.5 MHz | 46.9 MHz | 0.9058 | -20.30 C |
+| typical, 1.2 V | 25 C | 53.4 MHz | 51.9 MHz | 1.0290 | 24.60 C |
+| typical, 1.2 V | 100 C | 73.8 MHz | 61.6 MHz | 1.1975 | 99.92 C |
+| slow, 1.08 V | -20 C | 33.7 MHz | 37.4 MHz | 0.9011 | -21.88 C |
+| slow, 1.08 V | 100 C | 59.7 MHz | 49.5 MHz | 1.2047 | 103.51 C |
 | fast, 1.32 V | -20 C | 56.4 MHz | 62.0 MHz | 0.9097 | -18.99 C |
-| fast, 1.32 V | 100 C | 94.5 MHz | 79.6 MHz | 1.1860 | 94.19 C |
+| fast, 1.32 V | 100 C | 94.5 MHz | 79.7 MHz | 1.1858 | 94.13 C |
 
 The slow and fast readings use the typical trim, so their offsets are what a two-point trim removes.
 The fastest ring is 94.5 MHz, inside the 120 MHz allowed and the 7.5 ns at which the logic is timed.
@@ -284,23 +284,35 @@ At 1.2 V, 25 C, typical, the analog part takes 16.3 µA, 19.5 µW (power bench).
 currents are about 3.0 µA (i_ptat 1.53 µA and i_flat 1.47 µA at 25 C, model block benches), and the
 pcas branch about 0.34 µA.
 
-The conversion logic takes 37.7 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
+The conversion logic takes 36.7 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
 53.4 MHz and 51.9 MHz (conversion bench of `make reading`, typical, 25 C, with the core, converter and
 start-up extracted), clk at 10 MHz and the activity of one conversion of 12,500 flat cycles in the RTL
-testbench, simulated on the routed netlist (flow bench of the same sign-off run).
+testbench, simulated on the routed netlist (flow bench on commit 9ff8825 and in the sign-off run on commit
+b3344fa, with the same figures).
+
+The power pass sorts the cells into groups with OpenSTA's own queries (flow/typical_power.tcl): the
+buffers on a data port's net, the registers by the clock that reaches them (`all_registers -clock`), the
+clock gates by name, each inverter or buffer chain with the register at its head, and every other cell
+with the group whose data pins it reaches (`get_fanout`), or other. Each group's power is the sum of its
+cells in `report_power -instances`, and the groups cover every cell once and add up to the total.
 
 | Group | Cells | Power |
 |---|---|---|
-| PTAT ring rate: ptat_gate and the PTAT counter's first stage | 4 | 7.58 µW |
-| flat ring rate: flat_gate, the window counter's first stage, the request and the low window compare | 18 | 12.65 µW |
-| later ripple stages of the window, PTAT and timer counters | 97 | 12.88 µW |
-| ring domains off the ring rate: rolled, high_reached, flat_mark, ptat_mark and finished | 60 | 1.15 µW |
-| clk domain: synchroniser, timer's first stage, control_gate, sequencer and stall watch | 234 | 3.41 µW |
-| port buffers | 38 | 0.00 µW |
+| PTAT ring rate: ptat_gate and the PTAT counter's first stage | 4 | 7.47 µW |
+| flat ring rate: flat_gate, the window counter's first stage, the request and the low window compare | 19 | 12.10 µW |
+| later ripple stages of the window, PTAT and timer counters | 98 | 12.61 µW |
+| ring domains off the ring rate: rolled, high_reached, flat_mark, ptat_mark and finished | 56 | 1.12 µW |
+| clk domain: synchroniser, timer's first stage, the three clk gates, sequencer, stall watch, window_taken and code_held | 389 | 3.34 µW |
+| port buffers | 38 | 0.01 µW |
+| other: fill and tap cells, and any cell that reaches no group or more than one | 1,541 | 0.00 µW |
+
+The same logic read 37.91 µW before its window and hold registers were gathered into one module (sign-off
+run on commit 1711256), with 8.05 µW in the PTAT group and 12.65 µW in the flat one, so placement alone
+moves the figure by about 1.3 µW.
 
 OpenSTA adds the default internal-power group of a flip-flop's clock pin to its conditional groups, so
 the clock power of every sg13g2_dfrbpq_1 is counted twice. The row keeps the stock report's figure. The
-total is 57.2 µW against the 60 µW goal, which is met with 2.8 µW of margin, less than the 4 µW that the
+total is 56.2 µW against the 60 µW goal, which is met with 3.8 µW of margin, just less than the 4 µW that the
 plan asked for (note "The counters take more than the power row allows").
 
 ## Drawn blocks
@@ -338,20 +350,26 @@ yet, so it stays in `signoff/pending`. The DC rejection there is at least 46.7 d
 
 ## Solver settings
 
-The whole-circuit benches run at reltol 1e-3 with a 100 ps maximum step. At the fast corner, 1.32 V,
-100 C (`make tolerance`, schematic, running start), X against a run at reltol 1e-5 with a 20 ps step:
+The whole-circuit benches run trapezoidal integration at reltol 1e-3 with a 200 ps maximum step. At the
+fast corner, 1.32 V, 100 C (`make tolerance` on commit b3344fa, schematic, running start, three runs at a
+time), X against a run on gear at reltol 1e-5 with a 20 ps step:
 
-| reltol | Maximum step | X error | Run time |
-|---|---|---|---|
-| 1e-5 | 20 ps | reference | 351 s |
-| 1e-4 | 100 ps | +0.0000% | 114 s |
-| 1e-4 | 200 ps | -0.0566% | 99 s |
-| 1e-3 | 100 ps | -0.0251% | 72 s |
-| 1e-3 | 200 ps | -0.1009% | 50 s |
-| 1e-3 | 500 ps | -0.468% | 44 s |
+| Method | reltol | Maximum step | X error | Run time |
+|---|---|---|---|---|
+| gear | 1e-5 | 20 ps | reference | 367 s |
+| gear | 1e-4 | 100 ps | +0.0000% | 117 s |
+| gear | 1e-4 | 200 ps | -0.0566% | 100 s |
+| gear | 1e-3 | 100 ps | -0.0251% | 77 s |
+| gear | 1e-3 | 200 ps | -0.1009% | 56 s |
+| gear | 1e-3 | 500 ps | -0.468% | 47 s |
+| trap | 1e-3 | 100 ps | -0.0061% | 71 s |
+| trap | 1e-3 | 200 ps | -0.0262% | 43 s |
 
-The setting used puts X 0.025% (about 0.15 C at 100 C) below the tight run. The start-up bench keeps
-reltol 1e-4 (note "The start-up bench keeps reltol 1e-4").
+The setting used puts X 0.026% (about 0.15 C at 100 C) below the tight run, as gear with a 100 ps step
+did, in 56% of its time. At slow, 1.08 V, -20 C, in a one-off run of the same study's deck outside the
+target, X was 0.0048% below the tight run on trap with a 200 ps step and 0.0016% below on gear with a
+100 ps step (38 s against 67 s). The start-up bench keeps reltol 1e-4 and takes trap as well (note "The
+start-up bench keeps reltol 1e-4").
 
 ## Conversion logic
 
@@ -362,6 +380,7 @@ conversion from a rippling 17-bit timer that counts clk cycles from the accepted
 
 | clk cycle after the accepted start | Step |
 |---|---|
+| accepting edge | window_taken takes the window pin, and both ring domains are cleared |
 | 0 | both ring domains leave clear, and the PTAT gate opens for a one-cycle probe |
 | 1 | the probe ends |
 | 2 | alive takes the probe count (nonzero when the PTAT ring runs), and the PTAT count is cleared |
@@ -372,8 +391,17 @@ arm opens the flat gate. The request rises on the first gated flat edge and fall
 the window count reaches window, so it is high for exactly window flat cycles (at least 2), and the PTAT
 gate passes PTAT edges while it is high. Only the low four count bits are compared at the ring rate. The
 upper bits are compared on the fall of window_count[3], just before they ripple. The request's fall sets
-finished, which reaches clk through finished_meta and finished_sync. arm then falls, and done rises one
-cycle later. The flat count runs on until arm falls, up to about 36 flat cycles at 120 MHz, and the 17-bit window
+finished, which reaches clk through finished_meta and finished_sync. Then the end probe:
+
+| clk cycle after finished_sync | Step |
+|---|---|
+| 0 | arm falls, and code_held takes the PTAT count, which has stood still since the request fell |
+| 1 | the PTAT gate opens for a one-cycle probe |
+| 2 | the probe ends |
+| 3 | alive takes whether the PTAT count moved against code_held |
+| 4 | done rises, with timeout and code 0 if the count did not move |
+
+The flat count runs on until arm falls, up to about 36 flat cycles at 120 MHz, and the 17-bit window
 counter never wraps, so even window 65,535 cannot raise the request a second time.
 
 | Register | Clock | Role |
@@ -388,22 +416,30 @@ counter never wraps, so even window 65,535 cannot raise the request a second tim
 | finished_meta, finished_sync | clk | synchroniser of finished |
 | timer_counter (17 stages) | clk and ripple | set-up steps, stall tick, overrun |
 | phase, stalled | fall of timer[2] | stall watch |
-| reset_meta, reset_done, busy, done, timeout, arm, probe, alive, flat_clear, ptat_clear | clk through control_gate | sequencer |
+| reset_meta, reset_done, busy, done, timeout, arm, probe, alive, flat_clear, ptat_clear, end_step | clk through control_gate | sequencer |
+| window_taken (window_register, 16 bits) | clk through control_gate and the register's own gate, once a conversion | window of the accepted start |
+| code_held (hold_register, 17 bits) | clk through control_gate and the register's own gate, once a conversion | PTAT count at the window's end |
 
 While the rings count, control_gate stops the sequencer's clock until finished_sync, the stall watch or
-the overrun ends the conversion, so only the synchroniser and the timer take every clk edge. code reads
-0 until done, so its output buffers stay still while the PTAT count runs.
+the overrun ends the conversion, so only the synchroniser and the timer take every clk edge. The PTAT
+count reaches code_held and the probe compare through AND gates that open only while the clk domain
+listens (arm low, or the window ended), so their inputs stay still while the PTAT ring counts. code reads
+0 until done, so its output buffers stay still too.
 
-done rises about 5 + window·T_flat/100 ns + 4 clk cycles after the accepted start. In the flow bench's
-activity run a window of 12,500 at 51.9 MHz takes about 2,410 cycles (241 µs) from the start pulse.
+done rises about 5 + window·T_flat/100 ns + 7 clk cycles after the accepted start. In the flow bench's
+activity run a window of 12,500 at 51.9 MHz takes about 2,420 cycles (242 µs) from the start pulse: the
+run reports done 2,430 clk cycles after its time zero, about ten of them before the start pulse (sign-off
+runs on commits 1711256 and b3344fa).
 
-A conversion ends with timeout when the probe finds no PTAT edge, when a ring stalls inside the window,
-or when the timer reaches window + 36 cycles, which only a flat ring below 10 MHz can reach first. For
+A conversion ends with timeout when the start's probe or the end probe finds no PTAT edge, when a ring
+stalls inside the window, or when the timer reaches window + 36 cycles, which only a flat ring below 10 MHz can reach first. For
 the stall watch, the clk domain flips phase every 8 cycles (0.8 µs), and each ring copies phase into its
 mark on every 16th counted edge. A tick that finds a mark unlike phase raises timeout. So a stall of
 1.6 µs or more inside the window is always seen, and a stall shorter than 0.8 µs less 32 ring periods
 (0.53 µs at 120 MHz, 0.32 µs at 66 MHz) never is. Stalls in between may be seen, and a stall that starts
-in the last 1.6 µs of the window may go unseen. The watch needs each ring above about 23 MHz, or a
+in the last 1.6 µs of the window and ends before the window does may go unseen. A PTAT ring that stops
+for good there is found by the end probe (note "A PTAT ring that stopped near the window's end gave a
+short code flagged valid"). The watch needs each ring above about 23 MHz, or a
 running ring could end a conversion with timeout, against the 30 MHz of the resolution row.
 
 Each gate cell's latch takes an asynchronous enable, so an enable edge that meets the ring's rising edge
@@ -417,48 +453,62 @@ latches"). A runt comes from the cell's ordinary setup window, not from a late d
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking testbench (benches/rtl/tsense_ctrl_check.sv, fixed seed 7) | 286 checks, 0 failed | rtl bench |
+| Self-checking testbench (benches/rtl/tsense_ctrl_check.sv, fixed seed 7) | 325 checks, 0 failed | rtl bench |
 | Reset test, output bits unknown after reset | 0 of 20 | rtl bench |
 | Route violations | 0 | flow bench |
-| Setup slack, slow library (1.08 V, 125 C), 5% derate | 4.504 ns | flow bench |
+| Setup slack, slow library (1.08 V, 125 C), 5% derate | 4.500 ns | flow bench |
 | Hold slack, slow library | 0.286 ns | flow bench |
-| Setup slack, fast library (1.32 V, -40 C), 5% derate | 6.258 ns | flow bench |
+| Setup slack, fast library (1.32 V, -40 C), 5% derate | 6.259 ns | flow bench |
 | Hold slack, fast library | 0.120 ns | flow bench |
 | Timed paths between the clk, PTAT and flat domains after the declared crossings | 0 at both libraries | flow bench |
-| Power, typical library, typical ring rates | 37.7 µW | flow bench |
-| Area | 7,365 µm² of cells, 39% of an 18,812 µm² core | flow bench |
+| Power, typical library, typical ring rates | 36.7 µW | flow bench |
+| Area | 10,166 µm² of cells, 38% of a 26,761 µm² core | flow bench |
+| Ring clock port nets | clk_ptat 6.8 fF of wire, 12.6 fF in all; clk_flat 10.3 fF and 16.1 fF, each on its gate cell's clock pin alone | flow bench, from the parasitics |
 
-All from the sign-off run on commit 9dc2142. The testbench checks windows 0, 1, 2, 3, 17, 12,500 and
+The testbench and reset test are from the sign-off runs on commits 1711256 and b3344fa, the rest from
+the flow bench on commit 9ff8825 and the sign-off run on commit b3344fa, which gave the same figures. The testbench checks windows 0, 1, 2, 3, 17, 12,500 and
 65,535 at seven ring-frequency pairs between the slowest and fastest corners (X from 0.93 to 1.22 and the
 crossed extremes), 48 random conversions, start while busy, reset in the middle of a conversion, rings
-that stop before the start, while counting or after 80% of the window, rings that start late, 2 µs stalls
-of each ring and a 200 ns PTAT stall that goes unseen, windows 65,535 and 65,520 with the flat ring at
-120 MHz, and the request's edges swept in 32 steps across one PTAT period at the slow and the fast rate
-pairs. Its reference model counts the PTAT edges that the testbench generated between the request's
+that stop before the start, while counting or after 80% of the window, PTAT rings that stop for good at
+90%, 95%, 97% and 99% of a 2,000-cycle window and at 99% of a 12,500-cycle window at the slow and the fast
+rate pairs, the window pin changed to a smaller value, a larger one and 0 at a random time while busy and
+a start right after each such conversion, the window pin written in the clk cycle of the start, rings
+that start late, 2 µs stalls of each ring and a 200 ns PTAT stall that goes unseen, windows 65,535 and
+65,520 with the flat ring at 120 MHz, and the request's edges swept in 32 steps across one PTAT period at
+the slow and the fast rate pairs. The ring rates of the corner pairs are those of the whole circuit on
+transistors (33.6 MHz to 94.5 MHz PTAT, 37.4 MHz to 79.6 MHz flat, 53.4 MHz and 51.9 MHz at typical,
+25 C, in the sign-off run on commit 9dc2142; section "Ring frequencies at the corners" has the
+latest). Its reference model counts the PTAT edges that the testbench generated between the request's
 edges, and the code must match it within one count. Timing uses the flow's one nominal parasitic
 extraction at both libraries. The flow's GDS was not checked with DRC or LVS.
 ## CPU time of the sign-off run
 
-The sign-off run on commit 9dc2142 (`make signoff`, all four configurations, under `/usr/bin/time`) took
-26.9 minutes on 8 cores and 187.7 CPU minutes. Two planted faults did not apply in that run. Their run
-on commit 0557e49 shows each fault caught, and the half-width copy's fault, which reruns the model's
-unseeded run at every corner, took 4.7 minutes of wall time beside the other three.
+`make signoff` (all four configurations, every planted fault, under `/usr/bin/time`, 8 cores):
 
-Measured cost of single runs, schematic, one thread, at fast, 100 C unless named:
-
-| Bench | Runs in the sign-off | CPU a run | Source |
+| Commit | Change | Wall time | CPU time |
 |---|---|---|---|
-| supply | 11 | 212 s | frame start study, before and after its change |
-| conversion | 7 | 141 s | same |
-| ripple | 6 | 141 s | same |
-| power | 1 | 35 s | same |
-| psrr (DC from two settled states, and .ac) | 6 | 31 s to 33 s, every corner | psrr bench trials |
-| psrr_ac | 6 | about 1 s | same |
-| startup | 6 | 136 s to 274 s wall at slow, -20 C and fast, 100 C, on a shared machine | start-up tolerance trials |
+| 1711256 | logic with the end probe and the window registers, benches on gear | 30.3 min | 205.2 min |
+| b3344fa | whole-circuit benches on trap with a 200 ps step, start-up bench on trap | 24.1 min | 166.5 min |
 
-The whole-circuit frame's running start costs about 2% of a 5.5 µs run (10% of the short power run). The
-DC rejection bench takes 2.4 µs of simulated time a corner point, against 10 µs before. The conversion
-bench's window was cut from 250 to 200 flat cycles, so its run is 7 µs.
+Time of each bench's runs, from the run folders' file times (first file written to last), eight runs
+at a time on the 8 cores, so each run's wall time stands for its CPU time:
+
+| Bench | Runs | 1711256 | b3344fa |
+|---|---|---|---|
+| startup | 6 | 59.0 min | 48.3 min |
+| supply | 11 | 50.7 min | 29.3 min |
+| model (with its seeded samples) | 18 | 25.3 min | 31.5 min |
+| ripple | 6 | 20.6 min | 12.7 min |
+| conversion | 7 | 20.3 min | 13.6 min |
+| psrr | 6 | 4.9 min | 5.6 min |
+| flow, power, rtl, psrr_ac, stability | 15 | 3.7 min | 3.9 min |
+| planted faults (wall time of the check) | 4 | 4.6 min | 4.7 min |
+
+The model's benches did not change between the two runs, so its 6 minutes of difference show how much
+these file times move with the load of the machine. Run alone, one thread each, the start-up bench took
+555 s on gear and 380 s on trap at fast, 100 C, and 259 s and 183 s at slow, -20 C (note "The start-up
+bench keeps reltol 1e-4"); the whole-circuit frame took 72 s on gear with a 100 ps step and 42 s on trap
+with a 200 ps step at fast, 100 C, and 67 s and 38 s at slow, -20 C (section Solver settings).
 
 `.ci/run` on a fresh clone of commit 9b31efd with an empty HOME (set-up, `make reading`, the tests, the
 layout rule measurement and the four sign-off configurations with every planted fault) took 35.1 minutes

@@ -52,3 +52,20 @@ rate, 12.88 uW for the later ripple stages, 1.15 uW for the ring domains off the
 60 uW, but with less than the 4 uW of margin that the plan asked for. The ring-rate groups still take
 0.31 uW per MHz of both rings together, as before, and the 33 MHz floor at slow, -20 C holds the rings
 near 53 MHz at typical rather than the plan's 51 MHz.
+
+Those groups were sorted by a netlist reader of our own. The power pass now sorts the cells itself with
+OpenSTA's queries (all_registers -clock, get_cells, get_fanout and report_power -instances). Run on the
+same routed logic and activity, its groups read the same figures to 0.01 uW and the same cell counts.
+
+## The end probe and the window registers
+
+Holding the PTAT count at the window's end, the end probe and the window registers taken at the start
+(notes "A PTAT ring that stopped near the window's end gave a short code flagged valid" and "The window
+pin was read live") add 35 registers, two gate cells and their logic, all in the clk domain and clocked
+once a conversion. The power pass read 37.91 uW: 8.05 uW for the PTAT ring rate, 12.65 uW for the flat
+ring rate, 12.74 uW for the later ripple stages, 1.13 uW for the ring domains off the ring rate and
+3.33 uW for the clk domain (flow bench of the sign-off run on commit 1711256). Gathering the window and
+hold registers into one module changed no logic function, only the placement, and the pass then read
+36.65 uW: 7.47 uW, 12.10 uW, 12.61 uW, 1.12 uW and 3.34 uW in the same order (flow bench on commit
+9ff8825, twice with the same result). So placement alone moves the figure by about 1.3 uW, more than the
+new registers cost. With the analog part's 19.5 uW the total is 56.2 uW.

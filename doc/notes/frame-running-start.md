@@ -55,7 +55,8 @@ the control section's options, saves and alters, so the bench sets them again.
 ## Study
 
 `make frame-start` runs the frame from the schematic with our own kit header (reltol 1e-3, 100 ps
-maximum step) and takes X over 0.5 us to 5.5 us. The judged start converges the held runs until no
+maximum step, gear, the benches' setting when these figures were made; it now takes the benches' trap
+integration with a 200 ps step, and was not rerun) and takes X over 0.5 us to 5.5 us. The judged start converges the held runs until no
 step moves a rail by 20 uV. The other two starts show the sensitivity and the former start.
 
 | Point | Start | PTAT rail | Flat rail | X | Change |

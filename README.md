@@ -65,14 +65,15 @@ released pull at 0.012 nA against 1 nA.
 ## Release status
 
 This is not a release. Every row of the specification and the power goal is met in the sign-off run, but
-the macro is not drawn yet: the mirror bank, rings and buffers are judged from their schematics. Two items
-stand in `signoff/pending`, neither a row of the specification:
+the macro is not drawn yet: the mirror bank, rings and buffers are judged from their schematics. One item
+stands in `signoff/pending`, not a row of the specification: a corner-crossing miss outside the
+specification's corners. The 10 MHz rejection at ss with bcs passives reads 16.5 dB against 20 dB in
+`make crossings`, from an .ac about an operating point where the rings sit at their midpoint (datasheet,
+section Corner crossings).
 
-- A corner-crossing miss outside the specification's corners. The 10 MHz rejection at ss with bcs passives
-  reads 16.5 dB against 20 dB in `make crossings`, from an .ac about an operating point where the rings sit
-  at their midpoint (datasheet, section Corner crossings).
-- CI's time. `.ci/run` on a fresh clone took 35.1 minutes and 217.3 CPU minutes on 8 cores, against the 30
-  minutes and 200 CPU minutes aimed at (datasheet, section CPU time of the sign-off run).
+`.ci/run` on a fresh clone of commit 0e66b1d with an empty HOME took 27.3 minutes and 167.9 CPU minutes on
+8 cores, within the 30 minutes and 200 CPU minutes aimed at (datasheet, section CPU time of the sign-off
+run).
 
 ## Set-up and use
 

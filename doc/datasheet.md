@@ -510,10 +510,9 @@ these file times move with the load of the machine. Run alone, one thread each, 
 bench keeps reltol 1e-4"); the whole-circuit frame took 72 s on gear with a 100 ps step and 42 s on trap
 with a 200 ps step at fast, 100 C, and 67 s and 38 s at slow, -20 C (section Solver settings).
 
-`.ci/run` on a fresh clone of commit 9b31efd with an empty HOME (set-up, `make reading`, the tests, the
-layout rule measurement and the four sign-off configurations with every planted fault) took 35.1 minutes
-on 8 cores and 217.3 CPU minutes (`/usr/bin/time`), with all four configurations at SIGNOFF PASS. That
-misses the 30 minutes and 200 CPU minutes aimed at, and it is listed in `signoff/pending`. The largest
-shares are the whole-circuit benches (supply, conversion, ripple: 24 runs of 5.5 µs to 7 µs), the start-up
-bench (six 26 µs runs at reltol 1e-4) and the model with its 15 seeded samples and the half-width fault's
-three unseeded reruns.
+`.ci/run` on a fresh clone of commit 0e66b1d with an empty HOME (set-up, `make reading`, the tests, the
+layout rule measurement and the four sign-off configurations with every planted fault) took 27.3 minutes
+on 8 cores and 167.9 CPU minutes (`/usr/bin/time`), with all four configurations at SIGNOFF PASS and the
+same figures as the sign-off run on commit b3344fa. That is within the 30 minutes and 200 CPU minutes
+aimed at; the run on commit 9b31efd, before trap integration, had taken 35.1 minutes and 217.3 CPU
+minutes.

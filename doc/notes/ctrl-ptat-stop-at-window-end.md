@@ -23,9 +23,10 @@ the placement, it reads 36.65 µW (flow bench on commit 9ff8825).
 
 logic_bench stops the PTAT ring for good at 90%, 95%, 97% and 99% of a 2,000-cycle window at the slow
 and the fast rate pairs, and at 99% of a 12,500-cycle window at both. Every such conversion must end
-with timeout and code 0. Against the logic as it stood before, the four 99% stops in a 2,000-cycle window
-ended with done and no timeout (codes 1,779 and 2,350); the stops at 90% to 97% were already seen by the
-stall watch.
+with timeout and code 0. Against the logic as it stood before, the 99% stops in a 2,000-cycle window, at
+the slow and the fast rate pair, ended with done and no timeout (codes 1,779 and 2,350). The stops at 90%
+to 97%, and at 99% of a 12,500-cycle window, where 1% is more than 1.6 us, were already seen by the stall
+watch.
 
 A stall that ends before the window does may still go unseen below the length that the datasheet
 states.

@@ -472,7 +472,7 @@ crossed extremes), 48 random conversions, start while busy, reset in the middle 
 that stop before the start, while counting or after 80% of the window, PTAT rings that stop for good at
 90%, 95%, 97% and 99% of a 2,000-cycle window and at 99% of a 12,500-cycle window at the slow and the fast
 rate pairs, the window pin changed to a smaller value, a larger one and 0 at a random time while busy and
-a start right after each such conversion, the window pin written in the clk cycle of the start, rings
+a start right after each smaller or larger change, the window pin written in the clk cycle of the start, rings
 that start late, 2 µs stalls of each ring and a 200 ns PTAT stall that goes unseen, windows 65,535 and
 65,520 with the flat ring at 120 MHz, and the request's edges swept in 32 steps across one PTAT period at
 the slow and the fast rate pairs. The ring rates of the corner pairs are those of the whole circuit on

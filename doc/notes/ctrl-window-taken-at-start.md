@@ -12,6 +12,6 @@ constraints with that reason.
 
 logic_bench changes the window pin to a smaller value, to a larger one and to 0 at a random time while
 busy, at the slow, fast and typical rate pairs, and checks the code against the window of the start. It
-then starts right after each such conversion, with the changed value taken, and once with the pin written
+then starts right after each smaller or larger change, with the changed value taken, and once with the pin written
 in the clk cycle of the start. Against the logic as it stood before, all nine changes while busy ended
 with timeout or ran on to the bench's wait limit, and the three starts after a larger value failed too.

@@ -1,21 +1,17 @@
 current_design tsense_ctrl
 
 # register and clock gate lookup
-proc register {pattern} {
-  set cells [get_cells -quiet $pattern -filter "ref_name=~sg13g2_*df*"]
-  if {[llength $cells] != 1} {
-    error "$pattern matches [llength $cells] registers"
-  }
-  return $cells
-}
-
-# the flip-flops of one bus, which must number width
+# the flip-flops that a pattern names, which must number width
 proc registers {pattern width} {
   set cells [get_cells -quiet $pattern -filter "ref_name=~sg13g2_*df*"]
   if {[llength $cells] != $width} {
     error "$pattern matches [llength $cells] registers, not $width"
   }
   return $cells
+}
+
+proc register {pattern} {
+  return [registers $pattern 1]
 }
 
 proc register_pin {pattern pin} {

@@ -122,13 +122,12 @@ foreach cell [get_cells *] {
   dict set group_of $name [expr {[llength $reached] == 1 ? [lindex $reached 0] : "other"}]
 }
 
+set members [dict create]
+foreach cell [get_cells *] {
+  dict lappend members [dict get $group_of [get_full_name $cell]] $cell
+}
 foreach key $power_groups {
-  set cells {}
-  dict for {name group} $group_of {
-    if {$group eq $key} {
-      lappend cells [get_cells $name]
-    }
-  }
+  set cells [expr {[dict exists $members $key] ? [dict get $members $key] : {}}]
   puts "power group $key [llength $cells] cells"
   if {[llength $cells]} {
     report_power -instances $cells -digits 6

@@ -358,7 +358,7 @@ def group_power_uw(text):
 
 def ring_port_loads(text):
     """The pins that each ring clock port drives, from the power pass's 'ring port' lines. Each port
-    must drive just the clock pin of its gate's cell, and its net must have parasitics."""
+    must drive just the clock pin of its gate's cell."""
     loads = {}
     for line in text.splitlines():
         match = RING_LOAD.match(line.strip())

@@ -71,9 +71,10 @@ specification's corners. The 10 MHz rejection at ss with bcs passives reads 16.5
 `make crossings`, from an .ac about an operating point where the rings sit at their midpoint (datasheet,
 section Corner crossings).
 
-`.ci/run` on a fresh clone of commit 0e66b1d with an empty HOME took 27.3 minutes and 167.9 CPU minutes on
-8 cores, within the 30 minutes and 200 CPU minutes aimed at (datasheet, section CPU time of the sign-off
-run).
+`.ci/run` on a fresh clone with an empty HOME took 27.3 minutes and 167.9 CPU minutes on 8 cores for
+commit 0e66b1d, and 29.8 minutes and 187.8 CPU minutes for commit d1231e0, which changed only how the flow
+scripts look cells up. Both are within the 30 minutes and 200 CPU minutes aimed at, the second by little
+(datasheet, section CPU time of the sign-off run).
 
 ## Set-up and use
 

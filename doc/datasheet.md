@@ -515,4 +515,7 @@ layout rule measurement and the four sign-off configurations with every planted 
 on 8 cores and 167.9 CPU minutes (`/usr/bin/time`), with all four configurations at SIGNOFF PASS and the
 same figures as the sign-off run on commit b3344fa. That is within the 30 minutes and 200 CPU minutes
 aimed at; the run on commit 9b31efd, before trap integration, had taken 35.1 minutes and 217.3 CPU
-minutes.
+minutes. The same CI on a fresh clone of commit d1231e0, whose flow scripts look cells up differently but
+give the same figures, took 29.8 minutes and 187.8 CPU minutes, all 31 figures equal to the run on
+b3344fa. The 20 CPU minutes between the two runs of nearly the same code show how much the machine's load
+moves these times; the 30 minutes are met by little.

@@ -4,9 +4,14 @@
 Rsupply supply vdd 1
 
 * bias generator, each loop joined again by a zero-volt probe that the stability bench drives
-Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat pg_ptat pg_core pg_ctat pg_drive tsense_bias_open
+Xbias vdd 0 i_ptat i_flat pbias_ptat pbias_flat pg_ptat pg_core pg_ctat pg_drive
++ ptat_copy ptat_drain flat_copy flat_drain tsense_bias_open
 Vprobe_core pg_ptat pg_core dc 0 ac 0
 Vprobe_converter pg_ctat pg_drive dc 0 ac 0
+
+* copies' currents, metered between each cascode's drain and its pi filter, where they are smooth
+Vcopy_ptat ptat_copy ptat_drain 0
+Vcopy_flat flat_copy flat_drain 0
 
 * ring rails, metered where the currents leave the pi filters
 Vmeter_ptat i_ptat rail_ptat 0

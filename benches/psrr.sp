@@ -74,7 +74,7 @@ foreach run 1 2 3
 
   * 'delete all' below ends the saves with the stops, so each run names its own
   save v(pbias_ptat) v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) v(i_ptat) v(i_flat)
-  save @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids] @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids]
+  save i(vcopy_ptat) i(vcopy_flat)
 
   * holds off for the operating point that gives the bias lines' level
   alter vsupply dc = $level
@@ -96,8 +96,8 @@ foreach run 1 2 3
       let start = $phase_starts[$phase]
       let meter_ptat = i(vmeter_ptat)
       let meter_flat = i(vmeter_flat)
-      let copy_ptat = @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids]
-      let copy_flat = @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids]
+      let copy_ptat = i(vcopy_ptat)
+      let copy_flat = i(vcopy_flat)
       let level_ptat = v(i_ptat)
       let level_flat = v(i_flat)
       foreach ring ptat flat
@@ -126,7 +126,7 @@ foreach run 1 2 3
     * next hold, a power-law step towards the copy's current
     * The power of the ring current against its rail comes from the first two phases of the first run
     * that step the rail by 1 mV or more, because a smaller step leaves it to the means' noise. The
-    * copy's channel current is the target, not what the pi filter passes, because the drain follows
+    * copy's drain current is the target, not what the pi filter passes, because the drain follows
     * each step of the hold through the filter's own 60 ns to 100 ns.
     if $phase le 3
       foreach ring ptat flat

@@ -1,5 +1,8 @@
 * bias_mirror: cascoded PMOS copies, their pi filters into the ring rails, pcas and the bias lines
+* The copies' drains and their pi filters are separate ports that the level above joins, so that a
+* bench can meter each copy's current where it is smooth; a drawn block can hold no meter of its own.
 .subckt bias_mirror vdd vss pg_ptat pg_ctat pcas i_ptat i_flat pbias_ptat pbias_flat nb_tail
++ ptat_copy ptat_drain flat_copy flat_drain
 
 * gate filters
 * 26u (about 85k) on the PTAT line: at 77u it settled with about 3 us, which set the start-up
@@ -12,11 +15,11 @@ XCF_ctat vdd pgf_ctat cap_cmim w=73u l=73u
 * copies, the core pair's L and density, each under a cascode at the cascodes' density
 * 47u: 0.73 I_P, so that the PTAT ring runs near 53 MHz at 25 C and above 33 MHz at slow, -20 C
 XMPTAT ptat_lower pgf_ptat vdd vdd sg13_lv_pmos w=47u l=8u ng=4
-XMPTAT_C ptat_drain pcas ptat_lower vdd sg13_lv_pmos w=11.75u l=2u ng=2
+XMPTAT_C ptat_copy pcas ptat_lower vdd sg13_lv_pmos w=11.75u l=2u ng=2
 * 15.9u and 27.6u: w_P 0.25, w_C 0.35 at the same scale, gamma 0.14 from the kit npn slope
 XMFLAT_P flat_lower pgf_ptat vdd vdd sg13_lv_pmos w=15.9u l=8u ng=2
 XMFLAT_C flat_lower pgf_ctat vdd vdd sg13_lv_pmos w=27.6u l=8u ng=2
-XMFLAT_CC flat_drain pcas flat_lower vdd sg13_lv_pmos w=10.9u l=2u ng=2
+XMFLAT_CC flat_copy pcas flat_lower vdd sg13_lv_pmos w=10.9u l=2u ng=2
 
 * tail bias, I_P/4 into an NMOS diode
 XMNB_P nb_lower pgf_ptat vdd vdd sg13_lv_pmos w=16u l=8u ng=2

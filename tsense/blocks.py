@@ -53,8 +53,8 @@ option temp = {temp}
 op
 let i_ptat_ua = i(vrail_ptat) * 1e6
 let i_flat_ua = i(vrail_flat) * 1e6
-let drop_ptat_v = v(xbias.xloops.xmirror.ptat_drain) - v(i_ptat)
-let drop_flat_v = v(xbias.xloops.xmirror.flat_drain) - v(i_flat)
+let drop_ptat_v = v(xbias.ptat_drain) - v(i_ptat)
+let drop_flat_v = v(xbias.flat_drain) - v(i_flat)
 echo "i_ptat_ua = $&i_ptat_ua"
 echo "i_flat_ua = $&i_flat_ua"
 echo "drop_ptat_v = $&drop_ptat_v"
@@ -126,25 +126,25 @@ BIAS_RINGS = ROOT / "benches" / "bias_rings.inc"
 # include leaves the top level out, since the simulator's netlist already has it. Each rail and each
 # copy's drain starts at its running level from the ring bench and the operating point: from 0.5 V
 # the flat rail took about 2 us to settle at 100 C and its current read 0.7% high meanwhile. Each
-# current is the mean channel current of its copy's cascode over 0.3 us to 0.8 us, which is smooth. The
-# ring meters' spiky current over a window of no whole number of periods read up to 0.16% off, which
+# current is the mean of its copy's drain current over 0.3 us to 0.8 us, metered ahead of the pi
+# filter where it is smooth. The ring meters' spiky current over a window of no whole number of periods read up to 0.16% off, which
 # left 0.3 C of fit residual in the typical trim. A long run also writes the clock edges for a
 # transistor reading over the 5 us window from 0.5 us.
 FRAME = """
 Vsupply supply 0 {vdd}
 .include {bias_rings}
 .ic v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0 v(i_ptat)={rail_ptat} v(i_flat)={rail_flat}
-+ v(xbias.xmirror.ptat_drain)={drain_ptat} v(xbias.xmirror.flat_drain)={drain_flat}
++ v(ptat_drain)={drain_ptat} v(flat_drain)={drain_flat}
 .control
 option temp = {temp}
 option reltol = 1e-3
 set wr_singlescale
 set wr_vecnames
-save @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids] @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids]
+save i(vcopy_ptat) i(vcopy_flat)
 + v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
 tran 50p {stop}u 0 100p
-meas tran ptat avg @n.xbias.xmirror.xmptat_c.nsg13_lv_pmos[ids] from=0.3u to=0.8u
-meas tran flat avg @n.xbias.xmirror.xmflat_cc.nsg13_lv_pmos[ids] from=0.3u to=0.8u
+meas tran ptat avg i(vcopy_ptat) from=0.3u to=0.8u
+meas tran flat avg i(vcopy_flat) from=0.3u to=0.8u
 meas tran rail_ptat avg v(rail_ptat) from=0.3u to=0.8u
 meas tran rail_flat avg v(rail_flat) from=0.3u to=0.8u
 wrdata {table} v(clk_ptat) v(clk_flat)

@@ -189,7 +189,7 @@ with the 1% times of each current and each filtered gate line (a gate line count
 ![Start-up of both currents at slow, -20 C](plots/startup_currents.png)
 
 DC supply rejection from two settled states (psrr bench, same run). Each supply end runs from its own
-running level, each current is taken as its copy's cascode channel current and as the ring's current over
+running level, each current is taken as its copy's drain current and as the ring's current over
 whole periods, and a figure is printed only where two successive windows and the two meters agree
 within 0.01%. The two currents' movements differ by at most 0.056% (slow, -20 C), a little over the
 0.05% that the plan aims at.
@@ -228,7 +228,7 @@ The model (`tsense/model.py`, the command bench `model`) characterises the block
 judged, through signoff's header and netlist, and composes them as the equations of the principle.
 
 - The bias generator is loaded by both running rings at -20 C, 25 C, 60 C and 100 C, and gives i_ptat
-  and i_flat as the mean channel currents of the copies' cascodes. I_P is carried as T_K·exp(p(T)) and
+  and i_flat as the mean drain currents of the copies. I_P is carried as T_K·exp(p(T)) and
   I_F as exp(q(T)), with p and q the cubics through the four points. Each point starts from an operating
   point and a ring bench, so that the frame starts with its rails and copy drains at their running level.
 - Both ring instances of tsense_rings, each with its buffer, are fed from the bench at each point's

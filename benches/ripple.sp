@@ -1,11 +1,17 @@
-* tsense reading shift with 50 mV peak-to-peak 10 MHz square ripple on VDD
+* tsense reading shift with 50 mV peak-to-peak square ripple on VDD, 10 MHz unless a sweep sets it
 .include $ROOT/benches/frame.inc
+
+* ripple frequency and the reading's window, which must hold a whole number of ripple periods
+.param ripple_mhz = 10
+.param window_us = 5
+.csparam ripple_period = {1u/ripple_mhz}
+.csparam window = {window_us*1u}
 
 * The ripple is two pulse trains that both sit at 0 before the run, so that the operating point, and
 * with it every gate line, starts at the mean supply rather than 25 mV below it.
 Vsupply quiet 0 {vdd}
-Vripple_high middle quiet pulse(0 25m 0 1n 1n 49n 100n)
-Vripple_low supply middle pulse(0 -25m 50n 1n 1n 49n 100n)
+Vripple_high middle quiet pulse(0 25m 0 1n 1n {0.5u/ripple_mhz - 1n} {1u/ripple_mhz})
+Vripple_low supply middle pulse(0 -25m {0.5u/ripple_mhz} 1n 1n {0.5u/ripple_mhz - 1n} {1u/ripple_mhz})
 
 .csparam vdd_level={vdd}
 
@@ -19,6 +25,9 @@ set wr_vecnames
 save v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
 echo "runs 2" > ripple.values
 let half = vdd_level / 2
+let ripple_half = ripple_period / 2
+let ripple_width = ripple_half - 1n
+let run_end = 0.5u + window
 let level_ptat = 0.47
 let level_flat = 0.47
 let prior_level_ptat = level_ptat
@@ -29,8 +38,8 @@ let power_ptat = 4
 let power_flat = 4
 
 * quiet supply first
-alter @vripple_high[pulse] = [ 0 0 0 1n 1n 49n 100n ]
-alter @vripple_low[pulse] = [ 0 0 50n 1n 1n 49n 100n ]
+alter @vripple_high[pulse] = [ 0 0 0 1n 1n $&ripple_width $&ripple_period ]
+alter @vripple_low[pulse] = [ 0 0 $&ripple_half 1n 1n $&ripple_width $&ripple_period ]
 
 * running rails
 * Short runs with the rails held, until a step moves neither rail by 2 mV, six runs at most. A step
@@ -83,22 +92,22 @@ echo "held_runs = $&held_runs"
 echo "rail_ptat_v = $&level_ptat"
 echo "rail_flat_v = $&level_flat"
 
-tran 50p 5.5u 0 200p
+tran 50p $&run_end 0 200p
 wrdata ripple1.dat v(clk_ptat) v(clk_flat)
 
 * The rippled run starts from the quiet rails. Held runs cannot average over whole ring periods and
 * whole ripple periods at once, and the rippled rails settled 0.02 mV from the quiet ones at the fast
 * corner, 100 C.
-alter @vripple_high[pulse] = [ 0 25m 0 1n 1n 49n 100n ]
-alter @vripple_low[pulse] = [ 0 -25m 50n 1n 1n 49n 100n ]
-tran 50p 5.5u 0 200p
+alter @vripple_high[pulse] = [ 0 25m 0 1n 1n $&ripple_width $&ripple_period ]
+alter @vripple_low[pulse] = [ 0 -25m $&ripple_half 1n 1n $&ripple_width $&ripple_period ]
+tran 50p $&run_end 0 200p
 wrdata ripple2.dat v(clk_ptat) v(clk_flat)
 
 echo "vdd1 $&vdd_level" >> ripple.values
 echo "start1 0.5e-6" >> ripple.values
-echo "stop1 5.5e-6" >> ripple.values
+echo "stop1 $&run_end" >> ripple.values
 echo "vdd2 $&vdd_level" >> ripple.values
 echo "start2 0.5e-6" >> ripple.values
-echo "stop2 5.5e-6" >> ripple.values
+echo "stop2 $&run_end" >> ripple.values
 .endc
 .end

@@ -1,5 +1,5 @@
 # Conversion logic: Icarus builds, the smoke testbench, the self-checking bench and its activity run,
-# run from the project root
+# the macro's behavioural view, run from the project root
 
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -37,6 +37,12 @@ rtl-check:
 # switching activity of one typical conversion for the power pass, at the 25 C ring frequencies
 rtl-activity: $(RTL_BUILD)/tsense_ctrl_check.vvp
 	$(VVP) -n $< +activity +vcd=$(RTL_BUILD)/activity.vcd +ptat_mhz=66.3 +flat_mhz=63.1 +window=12500
+
+# behavioural view of the macro for SoC simulation, from the committed typical trim; rerun after make trim
+.PHONY: analog-view
+
+analog-view:
+	$(PYTHON) -m tsense.behavioural --output rtl/tsense_analog.v
 
 # metastability of the clock_gate latch on the kit's cell netlists at typical (tt, 25 C, 1.2 V) and
 # slow (ss, 125 C, 1.08 V), figures in build/gate_latch/<corner>/figures.txt

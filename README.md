@@ -102,6 +102,7 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | `make model CORNER=slow` | the model at one corner with our own kit header, outside signoff |
 | `make flow` | the conversion logic through the stock OpenROAD flow and its typical power pass, into build/flow |
 | `make -f mk/rtl.mk rtl-check` | the self-checking logic testbench and the reset test |
+| `make analog-view` | regenerates the macro's behavioural Verilog view for SoC simulation (`rtl/tsense_analog.v`) from the committed typical trim |
 | `make gate-latch` | the clock-gate latch's metastability at typical and slow, into build/gate_latch, outside CI |
 | `make tolerance` | the solver-setting study at the fast corner, 100 C, outside CI |
 | `make frame-start` | X of the whole-circuit frame against a changed start, typical 100 C and slow -20 C, outside CI |
@@ -116,7 +117,7 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 |---|---|
 | circuits | one SPICE subcircuit a leaf block, and the top level `tsense.spice` |
 | benches | ngspice decks of the whole-circuit and block benches, and the self-checking logic testbench |
-| rtl | the conversion logic in SystemVerilog |
+| rtl | the conversion logic in SystemVerilog, and the macro's generated behavioural view |
 | tsense | Python: bench measurements, the model and its block benches, the typical trim, the logic bench runner, the flow's report reader, the layout rule measurement |
 | flow | the OpenROAD-flow-scripts configuration, constraints and timing and power scripts of the conversion logic |
 | layout | KLayout scripts of the drawn blocks |

@@ -25,13 +25,14 @@ build/.setup: requirements.txt
 reading: setup rtl layout
 	signoff sim $(CONFIG) conversion --corner typical --at temp=25
 
-# regenerates the committed typical trim from the model at the typical corner, with the core,
+# regenerates the committed typical trim, and the behavioural view from it, from the model at the typical corner, with the core,
 # converter and start-up extracted: the short stability bench leaves signoff's netlist of all six blocks
 TRIM_CELLS := build/trim_cells/spec/stability/typical_temp_-20.0/cells.spice
 trim: setup layout
 	rm -rf build/trim_cells
 	signoff sim $(CONFIG) stability --corner typical --at temp=-20 --samples 0 --out build/trim_cells
 	$(PYTHON) -m tsense.trim --folder build/trim --cells $(TRIM_CELLS)
+	$(MAKE) analog-view
 
 # the model at one corner with our own kit header, outside signoff: make model CORNER=slow
 CORNER ?= typical

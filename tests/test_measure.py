@@ -182,6 +182,26 @@ def test_conversion_that_timed_out_fails(tmp_path):
         measure.conversion(values, found, TRIM, 25.0)
 
 
+def test_macro_reading_in_either_direction(tmp_path):
+    for temp, error in ((100.0, 25 + 400 * np.log(1.25) - 100), (150.0, 150 - 25 - 400 * np.log(1.25))):
+        write_bench(tmp_path, "macro", [(50e6, 40e6)], [1.2])
+        values, found = measure.runs(tmp_path, "macro")
+        figures = measure.macro(values, found, TRIM, temp)
+        assert figures["x_ratio"] == pytest.approx(1.25, rel=1e-5)
+        assert figures["reading_c"] == pytest.approx(25 + 400 * np.log(1.25), abs=0.01)
+        assert figures["error_c"] == pytest.approx(error, abs=0.01)
+
+
+def test_macro_needs_one_run(tmp_path):
+    write_bench(tmp_path, "macro", [(50e6, 40e6), (50e6, 40e6)], [1.2, 1.2])
+    values, found = measure.runs(tmp_path, "macro")
+    with pytest.raises(MeasurementError):
+        measure.macro(values, found, TRIM, 25.0)
+    (tmp_path / "macro1.dat").write_text("time v(clk_ptat)\n0 garbled\n")
+    with pytest.raises(MeasurementError):
+        measure.runs(tmp_path, "macro")
+
+
 def test_main_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "25")

@@ -76,7 +76,15 @@ def ripple(values, found, trim, temp):
     return {"reading_quiet_c": quiet, "reading_ripple_c": rippled, "shift_c": abs(rippled - quiet)}
 
 
-FIGURES = {"conversion": conversion, "supply": supply, "ripple": ripple}
+def macro(values, found, trim, temp):
+    if len(found) != 1:
+        raise MeasurementError("the macro bench makes exactly one run")
+    (run,) = found
+    celsius = reading.temperature(run["x"], trim)
+    return {"x_ratio": run["x"], "reading_c": celsius, "error_c": abs(celsius - temp)}
+
+
+FIGURES = {"conversion": conversion, "supply": supply, "ripple": ripple, "macro": macro}
 
 # DC supply rejection from two settled states
 AGREEMENT = 1e-4

@@ -55,10 +55,4 @@ XCB_ptat vdd pbias_ptat cap_cmim w=18u l=18u
 XRB_flat pcas pbias_flat vss rhigh w=0.5u l=31u
 XCB_flat vdd pbias_flat cap_cmim w=18u l=18u
 
-* wire loads
-* i_ptat and i_flat run to the rings
-Cwire_i_ptat i_ptat vss 10f
-Cwire_i_flat i_flat vss 10f
-Cwire_nb_tail nb_tail vss 5f
-Cwire_pcas pcas vss 10f
 .ends bias_mirror

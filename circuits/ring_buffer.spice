@@ -21,7 +21,4 @@ XMi1p restored mid vdd vdd sg13_lv_pmos w=0.15u l=0.4u
 XMi2n out restored vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMi2p out restored vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-Cwire_mid mid vss 0.5f
-Cwire_restored restored vss 0.5f
-
 .ends ring_buffer

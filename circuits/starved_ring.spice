@@ -32,12 +32,4 @@ XMd2 vss n2 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XMd3 vss n3 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XMd4 vss n4 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* stage wiring, about 6 um of Metal1 and Metal2 a stage in a compact ring
-Cwire_n1 n1 vss 0.6f
-Cwire_n2 n2 vss 0.6f
-Cwire_n3 n3 vss 0.6f
-Cwire_n4 n4 vss 0.6f
-Cwire_out out vss 0.6f
-Cwire_vring vring vss 2f
-
 .ends starved_ring

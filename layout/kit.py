@@ -275,3 +275,39 @@ def ota(block, x, nmos_y, load_x, load_y, pitch, input_unit, tail, load, lower, 
             between.stub(net, *loads.bottom(index))
     between.stub("ota_diode", *loads.gate)
     return tail_device.activ.right, loads
+
+
+def head_contact(block, device, below=False, pad=0.5):
+    """One Cont on a poly head beyond the Activ, for a single gate too short for gate_contact's pair."""
+    _, gates, activ = mos_terminals(device)
+    left, right = gates[0]
+    x = (left + right) / 2
+    head = max(right - left, 0.3)
+    if below:
+        edge = activ.bottom - 0.18
+        block.rect("GatPoly", x - head / 2, edge - 0.3, x + head / 2, edge)
+        y = edge - 0.15
+    else:
+        edge = activ.top + 0.18
+        block.rect("GatPoly", x - head / 2, edge, x + head / 2, edge + 0.3)
+        y = edge + 0.15
+    block.square("Cont", x, y, 0.16)
+    block.rect("Metal1", x - pad / 2, y - 0.15, x + pad / 2, y + 0.15)
+    return x, y
+
+
+class Unit(Mos):
+    """One single-finger MOS with its gate on one head contact; gate_below mirrors it as in Mos."""
+
+    def __init__(self, block, kind, x, y, w, l, gate_below=False, pad=0.5):
+        self.device = block.place(kind, x, y + (w if gate_below else 0), gate_below, w=f"{w:g}u", l=f"{l:g}u",
+                                  ng=1)
+        self.strips, self.gates, self.activ = mos_terminals(self.device)
+        if abs(self.activ.height() - w) > 1e-3:
+            raise RuntimeError(f"{kind} drawn {self.activ.height()} um wide, asked for {w} um")
+        self.gate = head_contact(block, self.device, below=gate_below, pad=pad)
+
+
+def label(block, net, layer, x, y):
+    """Port label on the label purpose of Metal1 or Metal2, in the top cell."""
+    block.top.shapes(block.layer(f"{layer}.label")).insert(pya.DText(net, pya.DTrans(x, y)))

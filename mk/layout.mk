@@ -2,7 +2,7 @@
 
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := dvbe_core vbe_converter startup
+LAYOUT_CELLS := dvbe_core vbe_converter startup starved_ring ring_buffer
 
 .PHONY: layout layout-plots
 

@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/tsense.toml
-BLOCK_CONFIGS := signoff/dvbe_core.toml signoff/vbe_converter.toml signoff/startup.toml signoff/bias_mirror.toml signoff/starved_ring.toml signoff/ring_buffer.toml
+BLOCK_CONFIGS := signoff/dvbe_core.toml signoff/vbe_converter.toml signoff/startup.toml signoff/bias_mirror.toml signoff/starved_ring.toml signoff/ring_buffer.toml signoff/tsense_macro.toml
 
 .PHONY: all setup reading trim model tolerance frame-start crossings ripple-sweep layout-rules test signoff check clean
 

@@ -56,7 +56,7 @@ def blockages(layout, top, outline, pin_boxes):
         for layer, box in pin_boxes.values():
             if layer == name:
                 region -= db.Region(box.to_itype(layout.dbu))
-        blocked[name] = [box.to_dtype(layout.dbu) for box in region.merged().decompose_trapezoids_to_region().each()]
+        blocked[name] = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().decompose_trapezoids_to_region().each()]
     return blocked
 
 
@@ -73,8 +73,6 @@ def lef(name, outline, pin_boxes, blocked):
     for net in sorted(pin_boxes):
         layer, box = pin_boxes[net]
         lines += [f"  PIN {net}", f"    DIRECTION {DIRECTION[net]} ;", f"    USE {USE.get(net, 'SIGNAL')} ;"]
-        if net in USE:
-            lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {layer} ;", f"        {rect(box)}", "    END", f"  END {net}"]
     lines.append("  OBS")
     for layer, boxes in blocked.items():

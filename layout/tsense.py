@@ -1,5 +1,6 @@
 """tsense macro: the drawn leaves about one routing channel, joined by named straight routes."""
 
+import json
 import os
 import sys
 
@@ -7,7 +8,9 @@ import klayout.db as db
 
 BUILD = "build/layout"
 
-METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
+METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+METAL3, VIA3, METAL4 = METALS[3], VIAS[3], METALS[4]
 METAL4_PIN, METAL4_LABEL = (50, 2), (50, 25)
 LABEL_LAYERS = [(8, 25), (10, 25), (30, 25), (50, 25), (8, 2), (10, 2)]
 
@@ -28,6 +31,7 @@ class Macro:
         self.leaves = {}
         self.ports = {}
         self.stubs = []
+        self.boxes = {}
 
     def leaf(self, name):
         """The leaf's cell tree, copied from its GDS with its labels dropped, and its port labels."""
@@ -56,20 +60,23 @@ class Macro:
         return self.leaves[name]
 
     def place(self, instance, name, x, y, mirror=False):
-        """Place a leaf with its lower-left corner at (x, y), mirrored about the y axis if asked."""
+        """Place a leaf with its origin at (x, y), mirrored about its y axis if asked."""
         cell, labels = self.leaf(name)
-        box = cell.dbbox()
-        if mirror:
-            trans = db.DCplxTrans(1, 180, True, x + box.right, y - box.bottom)
-        else:
-            trans = db.DCplxTrans(1, 0, False, x - box.left, y - box.bottom)
+        trans = db.DCplxTrans(db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y)))
         placed = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
         # The leaf's own level is flattened into the macro, so that its devices' cells sit one level down as
         # in the leaf's own GDS, where the sign-off's DRC recognises the kit's npn13G2.
         placed.flatten(1)
+        box = cell.dbbox().transformed(trans)
         self.ports[instance] = {net: trans * point for net, point in labels.items()}
-        return box.transformed(trans)
+        self.boxes[instance] = (name, box)
+        return box
+
+    def place_corner(self, instance, name, left, top):
+        """Place a leaf unmirrored with its outline's top-left corner at (left, top)."""
+        box = self.size(name)
+        return self.place(instance, name, left - box.left, top - box.top)
 
     def port(self, where):
         instance, net = where.split(".")
@@ -82,27 +89,44 @@ class Macro:
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layout.layer(*layer)).insert(box)
 
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, point, low, high):
+        """Vias with their pads from metal `low` up to metal `high` at one point."""
+        for level in range(low, high):
+            # A Metal1 pad no wider than a port's own 0.3 um bar keeps clear of the leaf's next shape.
+            self.square(METALS[level], point.x, point.y, WIRE if level == 1 else PAD)
+            self.square(VIAS[level], point.x, point.y, VIA)
+            self.square(METALS[level + 1], point.x, point.y, PAD)
+
+    def wire(self, level, *points):
+        """A Manhattan wire on one metal through the given points."""
+        for start, end in zip(points, points[1:]):
+            if start.x != end.x and start.y != end.y:
+                raise SystemExit(f"tsense: wire from {start} to {end} is not straight")
+            self.rect(METALS[level], min(start.x, end.x) - WIRE / 2, min(start.y, end.y) - WIRE / 2,
+                      max(start.x, end.x) + WIRE / 2, max(start.y, end.y) + WIRE / 2)
+
     def route(self, net, column, ports, pin_y=None):
         """Each port straight across on Metal3 to the net's Metal4 column, which runs between them.
 
-        With pin_y the column runs on down to the macro's edge at pin_y and ends in the net's pin.
+        A port is a leaf's labelled port, or a point on Metal3 that a lane brings out. With pin_y the
+        column runs on down to the macro's edge at pin_y and ends in the net's pin.
         """
         ys = []
         for where in ports:
-            point = self.port(where)
+            point = where if isinstance(where, db.DPoint) else self.port(where)
             self.stub(net, point, column)
-            self.rect(METAL3, point.x, point.y - WIRE / 2, column, point.y + WIRE / 2)
-            self.rect(METAL3, column - PAD / 2, point.y - PAD / 2, column + PAD / 2, point.y + PAD / 2)
-            self.rect(VIA3, column - VIA / 2, point.y - VIA / 2, column + VIA / 2, point.y + VIA / 2)
-            self.rect(METAL4, column - PAD / 2, point.y - PAD / 2, column + PAD / 2, point.y + PAD / 2)
+            self.wire(3, point, db.DPoint(column, point.y))
+            self.stack(db.DPoint(column, point.y), 3, 4)
             ys.append(point.y)
         if pin_y is not None:
-            ys.append(pin_y)
+            ys.append(pin_y + WIRE / 2)
             self.rect(METAL4_PIN, column - WIRE / 2, pin_y, column + WIRE / 2, pin_y + PIN_LENGTH)
             label = db.DText(net, db.DTrans(column, pin_y + PIN_LENGTH / 2))
             self.top.shapes(self.layout.layer(*METAL4_LABEL)).insert(label)
-        self.rect(METAL4, column - WIRE / 2, min(ys) - WIRE / 2 * (pin_y is None), column + WIRE / 2,
-                  max(ys) + WIRE / 2)
+        self.wire(4, db.DPoint(column, min(ys)), db.DPoint(column, max(ys)))
 
     def stub(self, net, point, column):
         """Stop the build where a Metal3 stub would meet another net's stub or pad."""
@@ -113,8 +137,23 @@ class Macro:
         self.stubs.append((net, point.y, low, high))
 
     def write(self, path):
+        """The GDS, and beside it the leaves' outlines for the floorplan plot."""
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+
+        # The leaves' own cells were flattened into the macro and are left without an instance.
+        for cell, _ in self.leaves.values():
+            if cell.parent_cells() == 0:
+                self.layout.delete_cell(cell.cell_index())
+
+        # The outline's lower-left corner goes to the origin, where the abstract view puts it.
+        shift = db.DTrans(-self.top.dbbox().left, -self.top.dbbox().bottom)
+        self.top.transform(shift)
+        self.boxes = {instance: (name, box.transformed(shift)) for instance, (name, box) in self.boxes.items()}
         self.layout.write(path)
+        outlines = {instance: {"cell": name, "box": [box.left, box.bottom, box.right, box.top]}
+                    for instance, (name, box) in self.boxes.items()}
+        with open(os.path.splitext(path)[0] + "_floorplan.json", "w") as handle:
+            json.dump(outlines, handle, indent=1)
 
 
     def size(self, name):
@@ -123,13 +162,16 @@ class Macro:
 
 GAP = 4.0
 MARGIN = 3.0
+LANE_PITCH = 0.8
 
 # Metal4 columns of the channel, left to right: nets of the left column only, shared nets, the
 # mirror's own joins
 COLUMNS = ["vbe", "r2_top", "vss", "vdd", "clk_ptat", "clk_flat", "pg_ptat", "pg_ctat", "pcas", "nb_tail",
            "i_ptat", "i_flat", "pbias_ptat", "pbias_flat", "ptat_drain", "flat_drain"]
+PINS = ["vdd", "vss", "clk_ptat", "clk_flat"]
 
-# named routes, each a net and the leaf ports that it joins
+# named routes, each a net and the leaf ports that it joins across the channel; the ring pair's ports
+# join through lanes of their own, below
 ROUTES = {
     "vdd": ["core.vdd", "converter.vdd", "startup.vdd", "mirror.vdd"],
     "vss": ["core.vss", "converter.vss", "startup.vss", "mirror.vss"],
@@ -148,29 +190,89 @@ ROUTES = {
     "clk_ptat": [],
     "clk_flat": [],
 }
-PINS = ["vdd", "vss", "clk_ptat", "clk_flat"]
+
+# Ring pair: the flat ring is the PTAT ring mirrored about x = 7.35 of the ring's own frame, so that
+# the twins' substrate tie columns merge on the axis, and each buffer sits above its ring in the
+# ring's orientation.
+PAIR_AXIS = 14.70
+BUFFER_Y = 13.77
+
+# Lanes of the ring pair, counted away from the pair: below it for the ports on its bottom edge, above
+# it for the buffers. A port on a buffer's side edge steps out sideways on Metal3 and rises on Metal4.
+BELOW = {"i_flat": 0, "vss": 1, "i_ptat": 2}
+ABOVE = {"clk_flat": 0, "clk_ptat": 1, "vss": 2, "pbias_ptat": 3, "pbias_flat": 4, "vdd": 5}
+SIDE_STEP = {"vss": 0, "pbias": 1, "vdd": 2}
 
 macro = Macro("tsense")
 
-# core, converter and start-up in a column, ports facing right
-top = 0.0
-right = 0.0
-for instance, name in [("core", "dvbe_core"), ("converter", "vbe_converter"), ("startup", "startup")]:
-    box = macro.place(instance, name, 0.0, top - macro.size(name).height())
-    top = box.bottom - GAP
-    right = max(right, box.right)
-bottom = top + GAP
+# core and converter in the left column, ports facing right
+core = macro.place_corner("core", "dvbe_core", 0.0, 0.0)
+converter = macro.place_corner("converter", "vbe_converter", 0.0, core.bottom - GAP)
+
+# the ring pair and the start-up side by side below them, lanes above and below the pair
+band_top = converter.bottom - GAP - 1.0 - (max(ABOVE.values()) + 1) * LANE_PITCH
+ring_box = macro.size("starved_ring")
+buffer_box = macro.size("ring_buffer")
+pair_left = 1.0 + (max(SIDE_STEP.values()) + 1) * LANE_PITCH - buffer_box.left
+pair_y = band_top - BUFFER_Y - buffer_box.top
+macro.place("ring_ptat", "starved_ring", pair_left, pair_y)
+macro.place("ring_flat", "starved_ring", pair_left + PAIR_AXIS, pair_y, mirror=True)
+macro.place("buffer_ptat", "ring_buffer", pair_left, pair_y + BUFFER_Y)
+buffer_flat = macro.place("buffer_flat", "ring_buffer", pair_left + PAIR_AXIS, pair_y + BUFFER_Y, mirror=True)
+for ring, buffer in (("ring_ptat", "buffer_ptat"), ("ring_flat", "buffer_flat")):
+    macro.wire(2, macro.port(f"{ring}.out"), macro.port(f"{buffer}.in"))
+startup = macro.place_corner("startup", "startup", buffer_flat.right + MARGIN + (max(SIDE_STEP.values()) + 1) * LANE_PITCH + GAP,
+                             band_top)
+right = max(core.right, converter.right, startup.right)
 
 # the mirror bank beyond the channel, mirrored so that its ports face left
 first_column = right + MARGIN
 channel_right = first_column + (len(COLUMNS) - 1) * COLUMN_PITCH + MARGIN
-mirror = macro.place("mirror", "bias_mirror", channel_right, -macro.size("bias_mirror").height(), mirror=True)
-bottom = min(bottom, mirror.bottom)
+mirror_box = macro.size("bias_mirror")
+mirror = macro.place("mirror", "bias_mirror", channel_right + mirror_box.right, -mirror_box.top, mirror=True)
 
-# routes, the pins' columns running on to the bottom edge
-pin_y = bottom - GAP
-for net, ports in ROUTES.items():
+# ring pair lanes
+pair_bottom = pair_y + ring_box.bottom
+lane_ports = {net: [] for net in COLUMNS}
+for net, lane in BELOW.items():
+    y = pair_bottom - 1.0 - lane * LANE_PITCH
+    ports = {"i_ptat": ["ring_ptat.vring"], "i_flat": ["ring_flat.vring"], "vss": ["ring_ptat.vss", "ring_flat.vss"]}[net]
+    points = [macro.port(where) for where in ports]
+    for point in points:
+        macro.stack(point, 1, 3)
+        macro.wire(3, point, db.DPoint(point.x, y))
+    macro.wire(3, *sorted((db.DPoint(point.x, y) for point in points), key=lambda p: p.x))
+    lane_ports[net].append(db.DPoint(max(point.x for point in points), y))
+lane_y = {net: band_top + 1.0 + lane * LANE_PITCH for net, lane in ABOVE.items()}
+for ring in ("ptat", "flat"):
+    out = macro.port(f"buffer_{ring}.out")
+    macro.stack(out, 2, 3)
+    macro.wire(3, out, db.DPoint(out.x, lane_y[f"clk_{ring}"]))
+    lane_ports[f"clk_{ring}"].append(db.DPoint(out.x, lane_y[f"clk_{ring}"]))
+lane_starts = {}
+for ring, side in (("ptat", -1), ("flat", 1)):
+    buffer = f"buffer_{ring}"
+    edge = macro.boxes[buffer][1].left if side < 0 else macro.boxes[buffer][1].right
+    for port, step in SIDE_STEP.items():
+        net = f"pbias_{ring}" if port == "pbias" else port
+        point = macro.port(f"{buffer}.{port}")
+        riser = db.DPoint(edge + side * (1.0 + step * LANE_PITCH), point.y)
+        macro.stack(point, 1, 3)
+        macro.wire(3, point, riser)
+        macro.stack(riser, 3, 4)
+        top = db.DPoint(riser.x, lane_y[net])
+        macro.wire(4, riser, top)
+        macro.stack(top, 3, 4)
+        lane_starts.setdefault(net, []).append(top)
+for net, starts in lane_starts.items():
+    left = min(starts, key=lambda point: point.x)
+    lane_ports[net].append(left)
+
+# routes, the pins' columns running on down to the bottom edge
+bottom = min(box.bottom for _, box in macro.boxes.values())
+pin_y = min(bottom, pair_bottom - 1.0 - max(BELOW.values()) * LANE_PITCH) - GAP
+for net in COLUMNS:
     column = first_column + COLUMNS.index(net) * COLUMN_PITCH
-    macro.route(net, column, ports, pin_y if net in PINS else None)
+    macro.route(net, column, ROUTES[net] + lane_ports[net], pin_y if net in PINS else None)
 
 macro.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "tsense.gds"))

@@ -1,4 +1,5 @@
-# Drawn analog blocks: KLayout scripts from the kit's PCells, run from the project root
+# Drawn analog blocks: KLayout scripts from the kit's PCells, run from the project root, then the macro
+# assembled from them and its abstract view
 
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/layout
@@ -11,6 +12,8 @@ LAYOUT_CELLS := dvbe_core vbe_converter startup bias_mirror starved_ring ring_bu
 layout:
 	@mkdir -p $(LAYOUT_BUILD)
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done
+	$(PYTHON_EXE) layout/tsense.py $(LAYOUT_BUILD)/tsense.gds
+	$(PYTHON_EXE) layout/abstract.py $(LAYOUT_BUILD)/tsense.gds $(LAYOUT_BUILD)/tsense.lef
 
 layout-plots: layout
 	$(PYTHON_EXE) scripts/layout_plots.py $(LAYOUT_CELLS)

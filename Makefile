@@ -61,7 +61,7 @@ ripple-sweep: setup layout
 	  cat build/signoff/ripple_sweep/spec/table.md; } > doc/ripple_sweep.md; \
 	$(PYTHON) scripts/ripple_plot.py build/signoff/ripple_sweep/spec/values.csv doc/plots/ripple_sweep.png; exit $$status
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # our own LU.b and wide-metal spacing measurement on every drawn block

@@ -21,52 +21,52 @@ module tsense_analog (
 
     // Model at the typical corner
     //   T (C)   f_ptat (MHz)   f_flat (MHz)   X
-    //     -20         42.557         46.935   0.90674
-    //      25         53.423         51.865   1.03004
-    //      60         62.570         56.215   1.11303
-    //     100         73.834         61.642   1.19779
+    //     -20         42.363         46.765   0.90587
+    //      25         53.280         51.734   1.02989
+    //      60         62.539         56.106   1.11465
+    //     100         73.837         61.570   1.19924
 
     // Cubic coefficients in T (C), highest power first
     // p(T) = ln(I_P/T_K)
-    localparam real BIAS_PTAT_3      = -1.4217571261576988e-09;
-    localparam real BIAS_PTAT_2      = 8.18669119165376e-07;
-    localparam real BIAS_PTAT_1      = 0.0023605313891452125;
-    localparam real BIAS_PTAT_0      = -19.148853220926064;
+    localparam real BIAS_PTAT_3      = -1.3360535140833468e-09;
+    localparam real BIAS_PTAT_2      = 8.167947496248879e-07;
+    localparam real BIAS_PTAT_1      = 0.002360540853178017;
+    localparam real BIAS_PTAT_0      = -19.148860171016917;
     // q(T) = ln I_F
-    localparam real BIAS_FLAT_3      = -1.7557568340807771e-09;
-    localparam real BIAS_FLAT_2      = 1.0706027580719716e-06;
-    localparam real BIAS_FLAT_1      = 0.002288117807534873;
-    localparam real BIAS_FLAT_0      = -13.488521458676818;
+    localparam real BIAS_FLAT_3      = -1.5906109133969484e-09;
+    localparam real BIAS_FLAT_2      = 1.0621054427211963e-06;
+    localparam real BIAS_FLAT_1      = 0.0022880735925035027;
+    localparam real BIAS_FLAT_0      = -13.488517622883947;
     // ln f_ref of the PTAT ring
-    localparam real PTAT_FREQUENCY_3 = 1.4172036330327556e-08;
-    localparam real PTAT_FREQUENCY_2 = -7.646647684237098e-06;
-    localparam real PTAT_FREQUENCY_1 = 0.0050840382348259555;
-    localparam real PTAT_FREQUENCY_0 = 17.671216171059385;
+    localparam real PTAT_FREQUENCY_3 = 6.575407124233287e-09;
+    localparam real PTAT_FREQUENCY_2 = -6.894960960659693e-06;
+    localparam real PTAT_FREQUENCY_1 = 0.005126130431455043;
+    localparam real PTAT_FREQUENCY_0 = 17.667130188515568;
     // ln I_ref of the PTAT ring
-    localparam real PTAT_CURRENT_3   = 9.566979142792284e-09;
-    localparam real PTAT_CURRENT_2   = -5.702603068374142e-06;
-    localparam real PTAT_CURRENT_1   = 0.0060232468225015256;
-    localparam real PTAT_CURRENT_0   = -13.538920295077855;
+    localparam real PTAT_CURRENT_3   = 9.652682754920675e-09;
+    localparam real PTAT_CURRENT_2   = -5.7044774379228e-06;
+    localparam real PTAT_CURRENT_1   = 0.006023256286534554;
+    localparam real PTAT_CURRENT_0   = -13.538927245168706;
     // k of the PTAT ring
-    localparam real PTAT_EXPONENT_3  = 4.897617724867747e-08;
-    localparam real PTAT_EXPONENT_2  = -1.1008435648148185e-05;
-    localparam real PTAT_EXPONENT_1  = -0.0003014858703703724;
-    localparam real PTAT_EXPONENT_0  = 0.7432140662698412;
+    localparam real PTAT_EXPONENT_3  = 4.096358465608428e-08;
+    localparam real PTAT_EXPONENT_2  = -2.9583935185174855e-07;
+    localparam real PTAT_EXPONENT_1  = -0.0011820844629629656;
+    localparam real PTAT_EXPONENT_0  = 0.7545012551587297;
     // ln f_ref of the flat ring
-    localparam real FLAT_FREQUENCY_3 = -8.208158752002836e-09;
-    localparam real FLAT_FREQUENCY_2 = 1.5514426343757046e-06;
-    localparam real FLAT_FREQUENCY_1 = 0.0022163931966234078;
-    localparam real FLAT_FREQUENCY_0 = 17.70790583146285;
+    localparam real FLAT_FREQUENCY_3 = -7.164843145189929e-09;
+    localparam real FLAT_FREQUENCY_2 = 1.3919957103069748e-06;
+    localparam real FLAT_FREQUENCY_1 = 0.002240682541981781;
+    localparam real FLAT_FREQUENCY_0 = 17.7048541326964;
     // ln I_ref of the flat ring
-    localparam real FLAT_CURRENT_3   = -1.7557568340807771e-09;
-    localparam real FLAT_CURRENT_2   = 1.0706027580719716e-06;
-    localparam real FLAT_CURRENT_1   = 0.002288117807534873;
-    localparam real FLAT_CURRENT_0   = -13.488521458676818;
+    localparam real FLAT_CURRENT_3   = -1.5906109133969484e-09;
+    localparam real FLAT_CURRENT_2   = 1.0621054427211963e-06;
+    localparam real FLAT_CURRENT_1   = 0.0022880735925035027;
+    localparam real FLAT_CURRENT_0   = -13.488517622883947;
     // k of the flat ring
-    localparam real FLAT_EXPONENT_3  = -1.1581170634916838e-08;
-    localparam real FLAT_EXPONENT_2  = -7.205188194444741e-06;
-    localparam real FLAT_EXPONENT_1  = 9.946055555554498e-06;
-    localparam real FLAT_EXPONENT_0  = 0.7428222470238093;
+    localparam real FLAT_EXPONENT_3  = 9.902728835979093e-08;
+    localparam real FLAT_EXPONENT_2  = -1.4974257870370723e-05;
+    localparam real FLAT_EXPONENT_1  = -0.0002502135925925901;
+    localparam real FLAT_EXPONENT_0  = 0.7581474496031748;
 
     function real cubic(input real celsius, input real c3, input real c2, input real c1, input real c0);
         cubic = ((c3 * celsius + c2) * celsius + c1) * celsius + c0;

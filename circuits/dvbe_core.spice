@@ -49,9 +49,12 @@ XR2s r2_18 r2_19 vss rhigh w=0.5u l=4u
 XR2t r2_19 vss vss rhigh w=0.5u l=4u
 
 * OTA1, output follows r1_top
-* 4u/8u inputs: weak inversion, VGS high enough to keep the tail saturated when cold
-XMN1 ota_diode r1_top ota_tail vss sg13_lv_nmos w=4u l=8u
-XMN2 pg_ptat vbe ota_tail vss sg13_lv_nmos w=4u l=8u
+* 8u/8u inputs, weak inversion: OTA1's offset adds to delta-VBE and bends the reading as 1/T, which a
+* two-point trim leaves. At 4u/8u one mismatch sample of 15 took about 1.8 mV and read 2.6 C after trim;
+* At 12u/8u and 16u/8u the CTAT line overshot further on the start at slow, -20 C, and the flat current
+* was still more than 1% off at 21 us.
+XMN1 ota_diode r1_top ota_tail vss sg13_lv_nmos w=8u l=8u
+XMN2 pg_ptat vbe ota_tail vss sg13_lv_nmos w=8u l=8u
 * 40u/8u loads: same current density as XM1 at the 2.6 uA tail, so that ota_diode sits at pg_ptat
 * and the input pair drains match; a 20 mV difference here cost 8 dB of DC supply rejection
 XMP1 ota_diode ota_diode vdd vdd sg13_lv_pmos w=40u l=8u ng=4

@@ -5,7 +5,7 @@ import sys
 from kit import Block, Mos, Pair, ota
 
 # device sizes in um: (w, l) per device or unit, (finger w, l, fingers per device) for pairs
-OTA_INPUT_UNIT = (2, 8)
+OTA_INPUT_UNIT = (4, 8)
 OTA_TAIL = (4, 4)
 OTA_LOAD = (10, 8, 4)
 PAIR = (16, 8, 4)
@@ -122,7 +122,7 @@ NMOS_Y = 48.0
 ROW_GAP = 1.0
 CASCODE_PITCH = 3.6
 
-between = block.channel(53.4, ["ota_diode", "pg_ptat", "r1_top", "vbe", "nb_tail", "pcas"])
+between = block.channel(53.6, ["ota_diode", "pg_ptat", "r1_top", "vbe", "nb_tail", "pcas"])
 lower_y = between.top + 1.2
 lower_top = lower_y + max(OTA_LOAD[0], CASCODE_UNIT[0])
 middle_tap_y = lower_top + ROW_GAP

@@ -21,52 +21,52 @@ module tsense_analog (
 
     // Model at the typical corner
     //   T (C)   f_ptat (MHz)   f_flat (MHz)   X
-    //     -20         42.363         46.765   0.90587
-    //      25         53.280         51.734   1.02989
-    //      60         62.539         56.106   1.11465
-    //     100         73.837         61.570   1.19924
+    //     -20         42.383         46.771   0.90617
+    //      25         53.290         51.740   1.02995
+    //      60         62.530         56.110   1.11441
+    //     100         73.859         61.576   1.19947
 
     // Cubic coefficients in T (C), highest power first
     // p(T) = ln(I_P/T_K)
-    localparam real BIAS_PTAT_3      = -1.3360535140833468e-09;
-    localparam real BIAS_PTAT_2      = 8.167947496248879e-07;
-    localparam real BIAS_PTAT_1      = 0.002360540853178017;
-    localparam real BIAS_PTAT_0      = -19.148860171016917;
+    localparam real BIAS_PTAT_3      = -1.2336967381131189e-09;
+    localparam real BIAS_PTAT_2      = 8.040229088494327e-07;
+    localparam real BIAS_PTAT_1      = 0.0023601427469241197;
+    localparam real BIAS_PTAT_0      = -19.14842498711105;
     // q(T) = ln I_F
-    localparam real BIAS_FLAT_3      = -1.5906109133969484e-09;
-    localparam real BIAS_FLAT_2      = 1.0621054427211963e-06;
-    localparam real BIAS_FLAT_1      = 0.0022880735925035027;
-    localparam real BIAS_FLAT_0      = -13.488517622883947;
+    localparam real BIAS_FLAT_3      = -1.544535366096059e-09;
+    localparam real BIAS_FLAT_2      = 1.0556194880355492e-06;
+    localparam real BIAS_FLAT_1      = 0.0022885421089573906;
+    localparam real BIAS_FLAT_0      = -13.488369484584362;
     // ln f_ref of the PTAT ring
-    localparam real PTAT_FREQUENCY_3 = 6.575407124233287e-09;
-    localparam real PTAT_FREQUENCY_2 = -6.894960960659693e-06;
-    localparam real PTAT_FREQUENCY_1 = 0.005126130431455043;
-    localparam real PTAT_FREQUENCY_0 = 17.667130188515568;
+    localparam real PTAT_FREQUENCY_3 = 9.151489584204623e-09;
+    localparam real PTAT_FREQUENCY_2 = -7.101471963803068e-06;
+    localparam real PTAT_FREQUENCY_1 = 0.005119703053536349;
+    localparam real PTAT_FREQUENCY_0 = 17.667558915790128;
     // ln I_ref of the PTAT ring
-    localparam real PTAT_CURRENT_3   = 9.652682754920675e-09;
-    localparam real PTAT_CURRENT_2   = -5.7044774379228e-06;
-    localparam real PTAT_CURRENT_1   = 0.006023256286534554;
-    localparam real PTAT_CURRENT_0   = -13.538927245168706;
+    localparam real PTAT_CURRENT_3   = 9.755039530822708e-09;
+    localparam real PTAT_CURRENT_2   = -5.717249278689919e-06;
+    localparam real PTAT_CURRENT_1   = 0.006022858180280466;
+    localparam real PTAT_CURRENT_0   = -13.538492061262827;
     // k of the PTAT ring
-    localparam real PTAT_EXPONENT_3  = 4.096358465608428e-08;
-    localparam real PTAT_EXPONENT_2  = -2.9583935185174855e-07;
-    localparam real PTAT_EXPONENT_1  = -0.0011820844629629656;
-    localparam real PTAT_EXPONENT_0  = 0.7545012551587297;
+    localparam real PTAT_EXPONENT_3  = -2.5399669312162707e-09;
+    localparam real PTAT_EXPONENT_2  = 2.432522453703736e-06;
+    localparam real PTAT_EXPONENT_1  = -0.0010547402407407392;
+    localparam real PTAT_EXPONENT_0  = 0.7524577664682535;
     // ln f_ref of the flat ring
-    localparam real FLAT_FREQUENCY_3 = -7.164843145189929e-09;
-    localparam real FLAT_FREQUENCY_2 = 1.3919957103069748e-06;
-    localparam real FLAT_FREQUENCY_1 = 0.002240682541981781;
-    localparam real FLAT_FREQUENCY_0 = 17.7048541326964;
+    localparam real FLAT_FREQUENCY_3 = -6.79048916671026e-09;
+    localparam real FLAT_FREQUENCY_2 = 1.3542326583202883e-06;
+    localparam real FLAT_FREQUENCY_1 = 0.002240396271511146;
+    localparam real FLAT_FREQUENCY_0 = 17.70499501284323;
     // ln I_ref of the flat ring
-    localparam real FLAT_CURRENT_3   = -1.5906109133969484e-09;
-    localparam real FLAT_CURRENT_2   = 1.0621054427211963e-06;
-    localparam real FLAT_CURRENT_1   = 0.0022880735925035027;
-    localparam real FLAT_CURRENT_0   = -13.488517622883947;
+    localparam real FLAT_CURRENT_3   = -1.544535366096059e-09;
+    localparam real FLAT_CURRENT_2   = 1.0556194880355492e-06;
+    localparam real FLAT_CURRENT_1   = 0.0022885421089573906;
+    localparam real FLAT_CURRENT_0   = -13.488369484584362;
     // k of the flat ring
-    localparam real FLAT_EXPONENT_3  = 9.902728835979093e-08;
-    localparam real FLAT_EXPONENT_2  = -1.4974257870370723e-05;
-    localparam real FLAT_EXPONENT_1  = -0.0002502135925925901;
-    localparam real FLAT_EXPONENT_0  = 0.7581474496031748;
+    localparam real FLAT_EXPONENT_3  = 7.180840608465928e-08;
+    localparam real FLAT_EXPONENT_2  = -1.0873145601852158e-05;
+    localparam real FLAT_EXPONENT_1  = -0.0003705914629629615;
+    localparam real FLAT_EXPONENT_0  = 0.7544919962301588;
 
     function real cubic(input real celsius, input real c3, input real c2, input real c1, input real c0);
         cubic = ((c3 * celsius + c2) * celsius + c1) * celsius + c0;

@@ -70,9 +70,17 @@ layout-rules: setup layout
 	cat $(LAYOUT_BUILD)/rules.txt
 	grep -qx "rule_violations = 0" $(LAYOUT_BUILD)/rules.txt
 
-# every configuration runs even when one fails, and the worst exit status is kept
+# every configuration runs even when one fails, and the worst exit status is kept; the drawn blocks'
+# configurations run one after another beside the whole sensor's, and their reports follow it
+SIGNOFF_LOGS := build/signoff_logs
 signoff: setup rtl layout
-	status=0; for config in $(CONFIG) $(BLOCK_CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p $(SIGNOFF_LOGS)
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	  exit $$status ) & blocks=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the test command of the README and of CI

@@ -1,5 +1,6 @@
 # Drawn analog blocks: KLayout scripts from the kit's PCells, run from the project root, then the macro
-# assembled from them and its abstract view
+# assembled from them and its abstract view, and each leaf's extracted netlist without its shorted
+# dummies, which the whole-circuit benches simulate
 
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/layout
@@ -14,6 +15,10 @@ layout:
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done
 	$(PYTHON_EXE) layout/tsense.py $(LAYOUT_BUILD)/tsense.gds
 	$(PYTHON_EXE) layout/abstract.py $(LAYOUT_BUILD)/tsense.gds $(LAYOUT_BUILD)/tsense.lef
+	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml && \
+	  python3 -m tsense.netlist build/extracted/$$cell.spice $(LAYOUT_BUILD)/$$cell.extracted.spice || exit 1; done
 
+# the layout pictures and the macro's floorplan plot; the area split is printed
 layout-plots: layout
-	$(PYTHON_EXE) scripts/layout_plots.py $(LAYOUT_CELLS)
+	$(PYTHON_EXE) scripts/layout_plots.py $(LAYOUT_CELLS) tsense
+	python3 scripts/floorplan.py $(LAYOUT_BUILD)/tsense.gds doc/plots/floorplan.png

@@ -66,20 +66,33 @@ def main(gds, png):
         box = polygon.bbox().to_dtype(layout.dbu)
         axes.add_patch(patches.Rectangle((box.left, box.bottom), box.width(), box.height(),
                                          color="lightgrey", linewidth=0))
+    pair = []
     for instance, leaf in leaves.items():
         left, bottom, right, top = leaf["box"]
         colour = COLOURS.get(leaf["cell"], "black")
         axes.add_patch(patches.Rectangle((left, bottom), right - left, top - bottom, fill=False,
                                          edgecolor=colour, linewidth=1.2))
-        axes.text((left + right) / 2, (bottom + top) / 2, instance, ha="center", va="center",
-                  fontsize=8, color=colour)
+        if leaf["cell"] in ("starved_ring", "ring_buffer"):
+            pair.append(leaf["box"])
+        else:
+            axes.text((left + right) / 2, (bottom + top) / 2, instance, ha="center", va="center",
+                      fontsize=8, color=colour)
+    if pair:
+        right = max(box[2] for box in pair)
+        top = max(box[3] for box in pair)
+        axes.annotate("ring pair", (right, top), xytext=(0, 12), textcoords="offset points", fontsize=8,
+                      color=COLOURS["starved_ring"], arrowprops={"arrowstyle": "-", "color": "grey"})
+    names = []
     for layer in PIN_LAYERS:
         index = layout.find_layer(layer[0], 25)
         for shape in ([] if index is None else layout.top_cell().shapes(index).each()):
             if shape.is_text():
                 axes.plot(shape.dtext.x, shape.dtext.y, "k^", markersize=4)
-                axes.annotate(shape.text_string, (shape.dtext.x, shape.dtext.y), fontsize=6,
-                              rotation=90, va="top", ha="center", xytext=(0, -4), textcoords="offset points")
+                names.append((shape.dtext.x, shape.dtext.y, shape.text_string))
+    if names:
+        x, y, _ = min(names)
+        axes.annotate("pins " + ", ".join(name for _, _, name in sorted(names)), (x, y), xytext=(0, -14),
+                      textcoords="offset points", fontsize=8, ha="center")
     axes.set_xlim(outline.left - 5, outline.right + 5)
     axes.set_ylim(outline.bottom - 25, outline.top + 5)
     axes.set_aspect("equal")

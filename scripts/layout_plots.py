@@ -22,6 +22,8 @@ def render(gds, png, width=900):
             layer.visible = False
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
+    if height > 700:
+        width, height = int(width * 700 / height), 700
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 

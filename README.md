@@ -89,15 +89,18 @@ Two commands do all the set-up on a fresh machine:
 
     make reading     # installs the Python packages, builds the logic and the layouts, converts once at typical, 25 C
     make check       # installs the Python packages, builds the logic and the layouts, runs the tests,
-                     # our own layout rule measurement and the sign-off of all four configurations
+                     # our own layout rule measurement and the sign-off of all eight configurations
 
-`make check` signs off `signoff/tsense.toml` (the whole sensor, every row of the specification) and the
-drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converter.toml` and
-`signoff/startup.toml`. CI runs `.ci/run`, which calls `make reading` and then `make check`.
+`make check` signs off `signoff/tsense.toml` (the whole sensor from the extracted leaves, every row of the
+specification), each drawn leaf's own configuration (`signoff/dvbe_core.toml`, `signoff/vbe_converter.toml`,
+`signoff/startup.toml`, `signoff/bias_mirror.toml`, `signoff/starved_ring.toml`, `signoff/ring_buffer.toml`)
+and the assembled macro's (`signoff/tsense_macro.toml`: DRC, LVS against the top subcircuit, the abstract
+view and one reading on the extracted macro). CI runs `.ci/run`, which calls `make reading` and then
+`make check`.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core, converter and start-up into build/layout/ |
+| `make layout` | draws the six leaves, assembles the macro (`build/layout/tsense.gds`) and writes its abstract view (`build/layout/tsense.lef`) |
 | `make trim` | regenerates the committed typical trim (`tsense/typical_trim.json`) from the model at the typical corner, with the drawn blocks extracted |
 | `make model CORNER=slow` | the model at one corner with our own kit header, outside signoff |
 | `make flow` | the conversion logic through the stock OpenROAD flow and its typical power pass, into build/flow |
@@ -108,7 +111,9 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | `make frame-start` | X of the whole-circuit frame against a changed start, typical 100 C and slow -20 C, outside CI |
 | `python3 -m tsense.budget` | the error budget after trim from the model runs of the last `signoff run signoff/tsense.toml` |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md |
-| `make layout-plots` | the layout pictures in doc/plots/ |
+| `make ripple-sweep` | the reading shift under 50 mV square supply ripple from 100 kHz to 50 MHz at typical and slow, outside CI; writes doc/ripple_sweep.md and its plot (matplotlib, installed by hand) |
+| `make layout-plots` | the layout pictures and the macro's floorplan in doc/plots/, and the area split (matplotlib, installed by hand) |
+| `openroad -exit layout/read_abstract.tcl` | OpenROAD reads the abstract view and links one instance of the macro (also a test) |
 | `python3 scripts/model_plots.py`, `python3 scripts/transistor_plots.py` | the datasheet's curves from a sign-off run (matplotlib, installed by hand) |
 
 ## Layout of the project
@@ -120,7 +125,7 @@ drawn blocks' own configurations `signoff/dvbe_core.toml`, `signoff/vbe_converte
 | rtl | the conversion logic in SystemVerilog, and the macro's generated behavioural view |
 | tsense | Python: bench measurements, the model and its block benches, the typical trim, the logic bench runner, the flow's report reader, the layout rule measurement |
 | flow | the OpenROAD-flow-scripts configuration, constraints and timing and power scripts of the conversion logic |
-| layout | KLayout scripts of the drawn blocks |
+| layout | KLayout scripts of the drawn leaves, the macro's assembly, its abstract view generator and OpenROAD read script |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests, the Icarus smoke bench, test cases and planted faults |
 | scripts | the datasheet's plot scripts and the ring sweep |

@@ -39,12 +39,15 @@ where g is a design constant from the typical corner and a and b are trimmed per
 
 ## Ports of the IP
 
-| Port | Direction | Meaning |
-|---|---|---|
-| vdd | supply | 1.08 V to 1.32 V, the CPU's core rail |
-| vss | ground | |
-| clk_ptat | out | buffered PTAT ring clock, full swing |
-| clk_flat | out | buffered flat ring clock, full swing |
+The pins sit on the macro's bottom edge, each the end of a 0.3 µm Metal4 column, 1 µm long (abstract view,
+positions from the lower-left corner).
+
+| Pin | Direction | Layer | x | Meaning |
+|---|---|---|---|---|
+| vss | ground | Metal4 | 100.92 µm to 101.22 µm | |
+| vdd | supply | Metal4 | 101.92 µm to 102.22 µm | 1.08 V to 1.32 V, the CPU's core rail |
+| clk_ptat | out | Metal4 | 102.92 µm to 103.22 µm | buffered PTAT ring clock, full swing |
+| clk_flat | out | Metal4 | 103.92 µm to 104.22 µm | buffered flat ring clock, full swing |
 
 ## Ports of the conversion logic
 
@@ -315,24 +318,81 @@ the clock power of every sg13g2_dfrbpq_1 is counted twice. The row keeps the sto
 total is 56.2 µW against the 60 µW goal, which is met with 3.8 µW of margin, just less than the 4 µW that the
 plan asked for (note "The counters take more than the power row allows").
 
-## Drawn blocks
+## Layout
 
-The core, converter and start-up are drawn by KLayout scripts from the kit's PCells (`make layout`).
-Each has its own sign-off configuration of kind analog with one row on the extracted block alone
-(`signoff run signoff/NAME.toml`, same run).
+Every analog block is drawn by a KLayout script from the kit's PCells (`make layout`), and each drawn leaf
+has its own sign-off configuration of kind analog with one short row on the extracted leaf alone. The
+whole-circuit benches of `signoff/tsense.toml` simulate every leaf from its extracted netlist, less the
+shorted dummy devices that carry no current (`tsense.netlist`, 18 in the core, 4 in the mirror bank and 7
+in each ring), which LVS drops as well.
 
-| Block | Area | DRC, LVS | Row | Worst figure | Sign-off |
-|---|---|---|---|---|---|
-| dvbe_core | 9,900 µm² | clean, match | voltage across R1 over (kT/q)·ln 8, 1.00 to 1.08 | 1.022 (fast) | SIGNOFF PASS |
-| vbe_converter | 4,598 µm² | clean, match | r2_top minus vbe, within ±2 mV | -0.85 mV (fast) | SIGNOFF PASS |
-| startup | 1,017 µm² | clean, match | largest released pull on pg_ptat, pg_ctat or pcas, at most 1 nA | 0.012 nA (fast) | SIGNOFF PASS |
+| Block | Size | Area | Wiring | Row | Figures (typical, slow, fast) | Sign-off |
+|---|---|---|---|---|---|---|
+| dvbe_core | 96.1 × 103.2 µm | 9,919 µm² | 361 fF | voltage across R1 over (kT/q)·ln 8, 1.00 to 1.08 | 1.028, 1.037, 1.021 | SIGNOFF PASS |
+| vbe_converter | 86.4 × 53.2 µm | 4,598 µm² | 172 fF | r2_top minus vbe, within ±2 mV | -0.24, 0.07, -0.85 mV | SIGNOFF PASS |
+| startup | 57.7 × 17.6 µm | 1,017 µm² | 52 fF | largest released pull, at most 1 nA | 0.002, 0.0003, 0.012 nA | SIGNOFF PASS |
+| bias_mirror | 182.9 × 180.2 µm | 32,947 µm² | 587 fF | PTAT copy over a 64u/8u reference at 2 µA, 0.72 to 0.755 | 0.7370, 0.7338, 0.7407 | SIGNOFF PASS |
+| starved_ring | 7.6 × 14.6 µm | 111 µm² | 7.9 fF | frequency at 1.5 µA, a band a corner | 54.19, 49.75, 61.87 MHz | SIGNOFF PASS |
+| ring_buffer | 10.5 × 5.9 µm | 62 µm² | 5.0 fF | clock duty cycle, 0.34 to 0.59 | 0.418, 0.513, 0.376 | SIGNOFF PASS |
+| tsense (macro) | 299.9 × 197.7 µm | 59,279 µm² | 1,391 fF | reading at typical, 25 C, typical trim, at most 2 C | 0.13 C (typical only) | SIGNOFF PASS |
 
-Our own measurement of LU.b and the wide-metal spacing rules (`make layout-rules`) finds no violation on
-the three blocks. The worst distance from N+ to a substrate tie is 18.98 µm, in the core.
+The figures are from the sign-off run described under Results, and every leaf is DRC clean and matched by
+LVS. Our own measurement of LU.b and the wide-metal spacing rules (`make layout-rules`) finds no
+violation on the six leaves.
 
+### Matching
+
+The mirror bank's copies are interleaved about one centroid in units of the schematic's own finger width
+(X D A B A C C A B A D X, X a dummy), with their cascodes in a row of their own beside them, and its
+cap_cmim filters are placed so that no signal route runs over a capacitor of another net (note "The mirror
+bank drawn"). The two rings are one matched pair: the flat ring is the PTAT ring mirrored about a
+vertical axis, so stage k of each sits 4 µm from its twin with dummy rows at both ends, and each buffer
+sits above its ring in the ring's orientation (note "The ring pair drawn"). A planted layout fault draws
+one ring stage's NMOS at 0.7u, and the ring's LVS catches it, as the start-up's LVS catches its missing
+Via1.
+
+![bias_mirror](plots/layout_bias_mirror.png)
+![starved_ring](plots/layout_starved_ring.png)
+![ring_buffer](plots/layout_ring_buffer.png)
 ![dvbe_core](plots/layout_dvbe_core.png)
 ![vbe_converter](plots/layout_vbe_converter.png)
 ![startup](plots/layout_startup.png)
+
+### The macro
+
+`layout/tsense.py` places the drawn leaves about one channel of Metal4 columns, one a net, and joins them
+with straight routes that it names one by one (note "The macro assembled"). The four pins are the ends of
+their columns on the bottom edge. `signoff/tsense_macro.toml` checks DRC and LVS of the whole macro
+against the top subcircuit `tsense`, the abstract view, and the reading on the extracted macro.
+
+![Floorplan of the macro](plots/floorplan.png)
+
+Area split (`python3 scripts/floorplan.py`, on the macro of the sign-off run):
+
+| Part | Size | Area | Share |
+|---|---|---|---|
+| core | 96.1 × 103.2 µm | 9,919 µm² | 16.7% |
+| converter | 86.4 × 53.2 µm | 4,598 µm² | 7.8% |
+| start-up | 57.7 × 17.6 µm | 1,017 µm² | 1.7% |
+| mirror bank | 182.9 × 180.2 µm | 32,947 µm² | 55.6% |
+| ring pair (two rings, two buffers) | | 346 µm² | 0.6% |
+| channel, lanes, gaps and pins | | 10,451 µm² | 17.6% |
+| macro | 299.9 × 197.7 µm | 59,279 µm² | 100% |
+
+The aspect ratio is 1.52, and cap_cmim takes 17,672 µm², 29.8% of the macro (16,123 µm² of it in the mirror
+bank).
+
+![The macro](plots/layout_tsense.png)
+
+### Views for integration
+
+The abstract view `build/layout/tsense.lef` (`layout/abstract.py`, written by `make layout`) gives the
+outline, the pins and a blockage over every metal layer that the macro uses, less the pins. OpenROAD reads
+it with the kit's technology LEF and links one instance (`openroad -exit layout/read_abstract.tcl`, run by
+the tests). The behavioural view `rtl/tsense_analog.v` (generated by `make analog-view` from the committed
+typical trim) turns a temperature input in hundredths of a degree into the two ring clocks at the model's
+typical frequencies. Its test converts at 0 C and 80 C through the conversion logic in Icarus and reads back
+-0.006 C and 79.979 C, against 0.5 C allowed (test run on commit efdbd4d).
 
 ## Corner crossings
 

@@ -8,11 +8,13 @@ LAYOUT_CELLS := dvbe_core vbe_converter startup bias_mirror starved_ring ring_bu
 
 .PHONY: layout layout-plots
 
-# The PCell library writes fixed-name files under /tmp, so the cells are built one after another
-# in a single recipe, never as parallel targets.
+# The PCell library writes fixed-name files in the temporary folder, so the cells are built one after
+# another in a single recipe, in a temporary folder of this build's own, because sign-off builds the
+# planted faults' copies at the same time.
 layout:
 	@mkdir -p $(LAYOUT_BUILD)
-	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done
+	pcells=$$(mktemp -d) && for cell in $(LAYOUT_CELLS); do \
+	  TMPDIR=$$pcells $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done; rm -rf $$pcells
 	$(PYTHON_EXE) layout/tsense.py $(LAYOUT_BUILD)/tsense.gds
 	$(PYTHON_EXE) layout/abstract.py $(LAYOUT_BUILD)/tsense.gds $(LAYOUT_BUILD)/tsense.lef
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml && \

@@ -21,67 +21,65 @@ the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
 
 ## Results
 
-Figures from one `make signoff` on commit b3344fa (24.1 minutes on 8 cores, every planted fault run), with the
-core, converter and start-up simulated from their extracted layouts, the mirror bank, rings and buffers
-from their schematics, the model from block benches at each corner, the logic in Icarus and the routed
-logic from the stock OpenROAD flow. Each is the worst over the corner points and samples of its row. The
-datasheet (doc/datasheet.md) has the key parameters, the operating point, the model and its error
-budget, the power split and the CPU time.
+Figures from one `make signoff` on commit 9e936f7 (32.3 minutes on 8 cores, every planted fault run), with
+every analog block simulated from its extracted layout, the model from block benches of the same
+extracted netlists at each corner, the logic in Icarus and the routed logic from the stock OpenROAD flow.
+Each is the worst over the corner points and samples of its row. The datasheet (doc/datasheet.md) has the
+key parameters, the operating point, the model and its error budget, the layout and the macro's views, the
+power split and the CPU time. The commit after it simulates each leaf's extraction less its shorted
+dummy devices, which reads the start-up at 19.92 µs and error_trimmed at 1.32 C over new draws (bench runs,
+datasheet section Results against the specification).
 
 | Row | Worst figure | Limit | Source | Status |
 |---|---|---|---|---|
-| reading_typical | 0.40 C (typical, 25 C) | at most 2.0 C | whole circuit | met |
-| conversion_corners | 0.49 counts (typical, 100 C) | at most 2 | whole circuit | met |
-| supply_shift | 0.20 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.23 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
-| ripple_shift | 0.11 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
+| reading_typical | 0.38 C (typical, -20 C) | at most 2.0 C | whole circuit | met |
+| conversion_corners | 0.80 counts (fast, -20 C) | at most 2 | whole circuit | met |
+| supply_shift | 0.21 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.25 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
+| ripple_shift | 0.13 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB (fast, 100 C) | at least 40 dB | bias generator | met |
-| psrr_flat_dc | 54.1 dB (fast, 100 C) | at least 40 dB | bias generator | met |
-| psrr_ptat_10mhz | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| psrr_flat_10mhz | 35.3 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| startup | 18.2 us (slow, -20 C) | at most 20 us | whole circuit | met |
-| stability_core | 85.2 deg (fast, 100 C) | at least 60 deg | bias generator | met |
-| stability_converter | 67.8 deg (slow, -20 C) | at least 60 deg | bias generator | met |
-| power_analog | 19.5 uW (typical) | at most 60 uW | whole circuit | met |
+| psrr_flat_dc | 53.9 dB (fast, 100 C) | at least 40 dB | bias generator | met |
+| psrr_ptat_10mhz | 27.6 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| psrr_flat_10mhz | 27.9 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| startup | 19.7 us (slow, -20 C) | at most 20 us | whole circuit | met |
+| stability_core | 83.7 deg (fast, -20 C) | at least 60 deg | bias generator | met |
+| stability_converter | 67.9 deg (slow, -20 C) | at least 60 deg | bias generator | met |
+| power_analog | 19.7 uW (typical) | at most 60 uW | whole circuit | met |
 | power_logic | 36.7 uW (typical library) | at most 60 uW | routed power report | met |
-| model_agreement | 0.39 C (typical) | at most 1.0 C | model against whole circuit | met |
-| resolution_frequency | 33.6 MHz (slow) | at least 30 MHz | model | met |
-| resolution_lsb | 0.039 C (slow) | at most 0.05 C | model | met |
-| error_trimmed | 1.49 C (slow, 5 samples) | at most 2.0 C | model | met |
-| error_trimmed_stretch | 1.49 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
-| error_untrimmed | 17.8 C (typical, 5 samples) | reported | model | |
+| model_agreement | 0.68 C (slow) | at most 1.0 C | model against whole circuit | met |
+| resolution_frequency | 33.2 MHz (slow) | at least 30 MHz | model | met |
+| resolution_lsb | 0.042 C (slow) | at most 0.05 C | model | met |
+| error_trimmed | 1.42 C (slow, 5 samples) | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.42 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
+| error_untrimmed | 16.4 C (fast, 5 samples) | reported | model | |
 | logic_bench | 0 of 325 checks failed | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | route_violations | 0 | 0 | routed logic | met |
 | setup and hold slack | 4.500 ns and 0.286 ns (slow), 6.259 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
-| ptat_frequency_supply (own row) | 33.7 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
-| psrr_ptat_10mhz_ac (own row) | 34.7 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
-| cascode_vsd_spread (own row) | 22.3 mV (fast, 100 C) | at most 40 mV | bias generator | met |
-| goal power_total_uw | 56.2 uW | at most 60 uW | analog plus logic | met |
+| ptat_frequency_supply (own row) | 33.3 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
+| psrr_ptat_10mhz_ac (own row) | 27.6 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
+| cascode_vsd_spread (own row) | 22.4 mV (fast, 100 C) | at most 40 mV | bias generator | met |
+| goal power_total_uw | 56.4 uW | at most 60 uW | analog plus logic | met |
 
-The drawn core, converter and start-up pass their own configurations (SIGNOFF PASS), the start-up's
-released pull at 0.012 nA against 1 nA.
+Every drawn leaf passes its own configuration (SIGNOFF PASS), and the assembled macro (59,279 µm²,
+299.9 × 197.7 µm) passes DRC, LVS against the top subcircuit and its abstract view's check, and reads
+0.13 C off at typical, 25 C from its extracted netlist.
 
 ## Release status
 
-This is not a release. Every row of the specification and the power goal is met in the sign-off run, but
-the macro is not drawn yet: the mirror bank, rings and buffers are judged from their schematics. One item
-stands in `signoff/pending`, not a row of the specification: a corner-crossing miss outside the
-specification's corners. The 10 MHz rejection at ss with bcs passives reads 16.5 dB against 20 dB in
-`make crossings`, from an .ac about an operating point where the rings sit at their midpoint (datasheet,
-section Corner crossings).
-
-`.ci/run` on a fresh clone with an empty HOME took 27.3 minutes and 167.9 CPU minutes on 8 cores for
-commit 0e66b1d, and 29.8 minutes and 187.8 CPU minutes for commit d1231e0, which changed only how the flow
-scripts look cells up. Both are within the 30 minutes and 200 CPU minutes aimed at, the second by little
-(datasheet, section CPU time of the sign-off run).
+This is not a release. Every row of the specification and the power goal is met, and the whole analog
+macro is drawn and extracted. The start-up row holds by 0.3 µs in the sign-off run and by 0.08 µs in the
+bench run of the commit after it, at slow, -20 C. One item stands in `signoff/pending`, not a row of the
+specification: a corner-crossing miss outside the specification's corners. The 10 MHz rejection at ss
+with bcs passives read 16.5 dB against 20 dB in `make crossings` with the mirror bank's schematic, from an
+.ac about an operating point where the rings sit at their midpoint (datasheet, section Corner crossings).
 
 ## Set-up and use
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog
 13, Yosys with read_slang, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
 Python 3.11 with numpy, scipy, pytest and the klayout module (installed from PyPI by `make setup`), the
-IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, and `signoff`, the machine's sign-off command,
+IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, Magic (through `signoff extract`), and `signoff`, the machine's sign-off command,
 which judges every row of the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 

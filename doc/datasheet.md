@@ -64,21 +64,21 @@ positions from the lower-left corner).
 
 ## Operating point
 
-Typical corner, 1.2 V, from the model's block benches (`make trim`, with the core, converter and
-start-up extracted): the bias generator loaded by both running rings, and both ring instances fed from
-the bench. k is each ring's exponent, f ∝ I^k, at its own current.
+Typical corner, 1.2 V, from the model's block benches (`make trim` on commit 9e936f7, every leaf
+extracted): the bias generator loaded by both running rings, and both ring instances fed from the bench.
+k is each ring's exponent, f ∝ I^k, at its own current.
 
 | Quantity | -20 C | 25 C | 60 C | 100 C |
 |---|---|---|---|---|
 | i_ptat | 1.17 µA | 1.53 µA | 1.86 µA | 2.30 µA |
 | i_flat | 1.33 µA | 1.47 µA | 1.60 µA | 1.76 µA |
-| f_ptat | 42.6 MHz | 53.4 MHz | 62.6 MHz | 73.8 MHz |
-| f_flat | 46.9 MHz | 51.9 MHz | 56.2 MHz | 61.6 MHz |
-| k (PTAT ring, flat ring) | 0.744, 0.740 | 0.730, 0.738 | 0.696, 0.715 | 0.652, 0.660 |
-| X | 0.9067 | 1.0300 | 1.1130 | 1.1978 |
+| f_ptat | 42.4 MHz | 53.3 MHz | 62.5 MHz | 73.9 MHz |
+| f_flat | 46.8 MHz | 51.7 MHz | 56.1 MHz | 61.6 MHz |
+| k (PTAT ring, flat ring) | 0.775, 0.757 | 0.728, 0.740 | 0.697, 0.709 | 0.669, 0.681 |
+| X | 0.9062 | 1.0300 | 1.1144 | 1.1995 |
 
-The typical trim fitted to the model's X(T) over -20 C to 100 C is a = 13.32, b = 380.55, g2 = 1.214,
-g3 = 1.341, with a fit residual of 0.049 C. X changes by about 0.17% per kelvin near 100 C and 0.31% per
+The typical trim fitted to the model's X(T) over -20 C to 100 C is a = 13.51, b = 375.47, g2 = 1.120,
+g3 = 1.871, with a fit residual of 0.073 C. X changes by about 0.17% per kelvin near 100 C and 0.31% per
 kelvin near -20 C.
 
 ![X and the ring frequencies against temperature, model at the three corners](plots/model_ratio.png)
@@ -92,17 +92,18 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 |---|---|---|---|---|
 | Supply | 1.08 V | 1.20 V | 1.32 V | specification |
 | Temperature | -20 C | | 100 C | specification |
-| f_ptat | 33.6 MHz (slow, -20 C, 1.32 V) | 53.4 MHz (25 C) | 94.5 MHz (fast, 100 C) | supply and conversion benches |
-| f_flat | 37.4 MHz (slow, -20 C) | 51.9 MHz (25 C) | 79.7 MHz (fast, 100 C) | conversion bench |
-| One count in a 250 µs conversion | | | 0.039 C (slow) | model |
-| Error after two-point trim, 5 samples a corner | | 0.07 C (unseeded) | 1.49 C (slow, sample 3) | model |
-| Error before trim, typical trim | | 0.05 C (unseeded) | 17.8 C (typical, sample 1) | model |
-| DC supply rejection of i_ptat and i_flat | 47.2 dB and 54.1 dB (fast, 100 C) | | | psrr bench |
-| Analog power | | 19.5 µW | | power bench |
+| f_ptat | 33.3 MHz (slow, -20 C, 1.32 V) | 53.3 MHz (25 C) | 95.3 MHz (fast, 100 C) | supply and conversion benches |
+| f_flat | 37.0 MHz (slow, -20 C) | 51.7 MHz (25 C) | 80.2 MHz (fast, 100 C) | conversion bench |
+| One count in a 250 µs conversion | | | 0.042 C (slow) | model |
+| Error after two-point trim, 5 samples a corner | | | 1.42 C (slow, sample 4) | model |
+| Error before trim, typical trim | | | 16.4 C (fast, sample 1) | model |
+| DC supply rejection of i_ptat and i_flat | 47.2 dB and 53.9 dB (fast, 100 C) | | | psrr bench |
+| Analog power | | 19.7 µW | | power bench |
 | Logic power | | 36.7 µW | | routed power report |
-| Area, drawn core, converter, start-up | | 15,515 µm² | | layouts |
+| Area of the macro | | 59,279 µm² (299.9 × 197.7 µm) | | layout |
 
-The mirror bank, rings and buffers are not drawn yet. Their cap_cmim alone takes about 16,000 µm².
+Every figure comes from the extracted layout of every analog block, except the model's, which are
+built from block benches of the same extracted netlists.
 
 ## Ring and buffer
 
@@ -119,34 +120,39 @@ schematic, typical corner) follows the power law within 0.45%, with k of 0.68 at
 
 ## Results against the specification
 
-From one `make signoff` on commit b3344fa (every configuration, 24.1 minutes on 8 cores and
-166.5 CPU minutes, with every planted fault applied and caught). Its routed logic is that of commit
-9ff8825, on which the flow bench gave the same figures twice. The core, converter and start-up are simulated from their extracted
-layouts, the mirror bank, rings and buffers from their schematics with estimated wire loads. Each figure
-is the worst over the corner points and samples that its row names.
+From one `make signoff` on commit 9e936f7 (all eight configurations at SIGNOFF PASS, 32.3 minutes on 8
+cores and 212.2 CPU minutes, with every planted fault applied and caught). Every analog block is simulated
+from its extracted layout. Its routed logic is that of commit 9ff8825, on which the flow bench gave the
+same figures twice. Each figure is the worst over the corner points and samples that its row names.
+
+The commit after it simulates each leaf's extraction less its shorted dummy devices, which carry no
+current, and that changes the numerical path and the mismatch draws but nothing in the circuit. Bench
+runs of that netlist (`signoff sim`, commit b76729e) read the start-up at slow, -20 C at 19.92 µs instead
+of 19.7 µs and error_trimmed at 1.32 C (slow, sample 1) over 15 new draws, and the conversion at fast,
+100 C at the same code. The start-up row then holds by 0.08 µs.
 
 | Row | Worst figure | Where | Limit | Source | Status |
 |---|---|---|---|---|---|
-| reading_typical | 0.40 C | typical, 25 C | at most 2.0 C | whole circuit with the logic | met |
-| conversion_corners | 0.49 counts | typical, 100 C | at most 2 counts | whole circuit with the logic | met |
-| supply_shift | 0.20 C | fast, 100 C | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.23 C | typical, 100 C, sample 4 | at most 1.0 C | whole circuit | met |
-| ripple_shift | 0.11 C | slow, -20 C | at most 0.5 C | whole circuit | met |
+| reading_typical | 0.38 C | typical, -20 C | at most 2.0 C | whole circuit with the logic | met |
+| conversion_corners | 0.80 counts | fast, -20 C | at most 2 counts | whole circuit with the logic | met |
+| supply_shift | 0.21 C | fast, 100 C | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.25 C | typical, 100 C, sample 2 | at most 1.0 C | whole circuit | met |
+| ripple_shift | 0.13 C | slow, -20 C | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
-| psrr_flat_dc | 54.1 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
-| psrr_ptat_10mhz | 34.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
-| psrr_flat_10mhz | 35.3 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
-| startup | 18.2 µs | slow, -20 C | at most 20 µs | whole circuit | met |
-| stability_core | 85.2 deg | fast, 100 C | at least 60 deg | bias generator, loop opened | met |
-| stability_converter | 67.8 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
-| power_analog | 19.5 µW | typical, 25 C | at most 60 µW | whole circuit | met |
+| psrr_flat_dc | 53.9 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
+| psrr_ptat_10mhz | 27.6 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
+| psrr_flat_10mhz | 27.9 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
+| startup | 19.7 µs | slow, -20 C | at most 20 µs | whole circuit | met |
+| stability_core | 83.7 deg | fast, -20 C | at least 60 deg | bias generator, loop opened | met |
+| stability_converter | 67.9 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
+| power_analog | 19.7 µW | typical, 25 C | at most 60 µW | whole circuit | met |
 | power_logic | 36.7 µW | typical library | at most 60 µW | routed power report | met |
-| model_agreement | 0.39 C | typical | at most 1.0 C | model against the whole circuit | met |
-| resolution_frequency | 33.6 MHz | slow | at least 30 MHz | model | met |
-| resolution_lsb | 0.039 C | slow | at most 0.05 C | model | met |
-| error_trimmed | 1.49 C | slow, sample 3 | at most 2.0 C | model | met |
-| error_trimmed_stretch | 1.49 C | slow, sample 3 | at most 1.5 C | model | met (stretch) |
-| error_untrimmed | 17.8 C | typical, sample 1 | reported | model | |
+| model_agreement | 0.68 C | slow | at most 1.0 C | model against the whole circuit | met |
+| resolution_frequency | 33.2 MHz | slow | at least 30 MHz | model | met |
+| resolution_lsb | 0.042 C | slow | at most 0.05 C | model | met |
+| error_trimmed | 1.42 C | slow, sample 4 | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.42 C | slow, sample 4 | at most 1.5 C | model | met (stretch) |
+| error_untrimmed | 16.4 C | fast, sample 1 | reported | model |  |
 | logic_bench | 0 failed checks of 325 | | 0 | RTL in Icarus | met |
 | logic_reset | 0 unknown bits | | 0 | RTL in Icarus | met |
 | route_violations | 0 | | 0 | routed logic | met |
@@ -154,25 +160,27 @@ is the worst over the corner points and samples that its row names.
 | hold_slack_slow | 0.286 ns | slow library | at least 0 | routed logic | met |
 | setup_slack_fast | 6.259 ns | fast library | at least 0 | routed logic | met |
 | hold_slack_fast | 0.120 ns | fast library | at least 0 | routed logic | met |
-| ptat_frequency_supply (own row) | 33.7 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
-| psrr_ptat_10mhz_ac (own row) | 34.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
-| cascode_vsd_spread (own row) | 22.3 mV | fast, 100 C | at most 40 mV | bias generator, operating point | met |
-| goal power_total_uw | 56.2 µW | typical | at most 60 µW | power_analog plus power_logic | met |
+| ptat_frequency_supply (own row) | 33.3 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
+| psrr_ptat_10mhz_ac (own row) | 27.6 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
+| cascode_vsd_spread (own row) | 22.4 mV | fast, 100 C | at most 40 mV | bias generator, operating point | met |
+| goal power_total_uw | 56.4 µW | typical | at most 60 µW | power_analog plus power_logic | met |
 
-The planted faults are the PTAT gate-filter capacitor returned to vss (caught by psrr_ptat_10mhz_ac),
-the PTAT copy's cascode gate on the copy's own gate line (caught by cascode_vsd_spread, whose spread
-rises to 123 mV to 233 mV in a schematic trial), the PTAT copy drawn at half its width (resolution_frequency
-on the model) and the window end taken one count late (logic_bench). The drawn start-up's own layout
-fault (a missing Via1) is caught by its configuration's LVS.
+The planted faults are the gate filters' joined top plate returned to vss (caught by
+psrr_ptat_10mhz_ac), the PTAT copy's cascode gates on the copies' own gate line (caught by
+cascode_vsd_spread, whose spread rises to 123 mV to 233 mV in a schematic trial), the PTAT copy at half its
+width (resolution_frequency on the model) and the window end taken one count late (logic_bench). The three
+circuit faults are made in the schematic and in the drawn mirror bank alike, so the extracted bank that the
+benches simulate carries them and LVS still matches. The layout faults, a missing Via1 in the start-up and
+one ring stage's NMOS drawn at 0.7u, are caught by their own configurations' LVS.
 
 Supply shift per corner point (supply bench, same run). The seeded samples run at the two supply ends.
 
 | Corner | -20 C | 100 C |
 |---|---|---|
-| typical | 0.10 C | 0.18 C |
-| slow | 0.16 C | 0.14 C |
-| fast | 0.06 C | 0.20 C |
-| typical, five mismatch samples | | 0.11 C to 0.23 C |
+| typical | 0.16 C | 0.20 C |
+| slow | 0.20 C | 0.16 C |
+| fast | 0.14 C | 0.21 C |
+| typical, five mismatch samples | | 0.13 C to 0.25 C |
 
 ![Reading against supply](plots/reading_against_supply.png)
 
@@ -182,29 +190,37 @@ with the 1% times of each current and each filtered gate line (a gate line count
 
 | Corner | Temperature | Row figure | i_ptat | i_flat | PTAT gate line | CTAT gate line |
 |---|---|---|---|---|---|---|
-| typical | -20 C | 14.5 µs | 13.0 µs | 14.5 µs | 12.3 µs | 14.3 µs |
-| typical | 100 C | 12.4 µs | 12.4 µs | 11.6 µs | 12.1 µs | 11.1 µs |
-| slow | -20 C | 18.2 µs | 16.1 µs | 18.2 µs | 15.1 µs | 17.8 µs |
-| slow | 100 C | 15.1 µs | 15.1 µs | 14.9 µs | 14.7 µs | 14.0 µs |
-| fast | -20 C | 11.1 µs | 10.4 µs | 11.1 µs | 10.0 µs | 11.0 µs |
-| fast | 100 C | 10.4 µs | 10.4 µs | 8.6 µs | 10.3 µs | 10.5 µs |
+| typical | -20 C | 15.5 µs | 12.5 µs | 15.5 µs | 11.8 µs | 15.3 µs |
+| typical | 100 C | 12.0 µs | 12.0 µs | 11.5 µs | 11.7 µs | 10.0 µs |
+| slow | -20 C | 19.7 µs | 15.6 µs | 19.7 µs | 14.6 µs | 19.4 µs |
+| slow | 100 C | 14.9 µs | 14.5 µs | 14.9 µs | 14.1 µs | 14.7 µs |
+| fast | -20 C | 11.9 µs | 10.5 µs | 11.9 µs | 10.0 µs | 11.8 µs |
+| fast | 100 C | 10.3 µs | 10.3 µs | 8.7 µs | 10.2 µs | 10.0 µs |
+
+At slow, -20 C the flat current approaches its 1% band on the converter loop's own time constant of about
+1.7 µs, after the CTAT gate line dips below its final level when the start-up releases. The wider OTA1
+inputs of commit 9e936f7 deepened that dip and moved the row figure from 18.4 µs to 19.7 µs (note "OTA1's
+offset took one mismatch sample past the trimmed error row"), so the row now holds with little margin.
 
 ![Start-up of both currents at slow, -20 C](plots/startup_currents.png)
 
 DC supply rejection from two settled states (psrr bench, same run). Each supply end runs from its own
 running level, each current is taken as its copy's drain current and as the ring's current over
 whole periods, and a figure is printed only where two successive windows and the two meters agree
-within 0.01%. The two currents' movements differ by at most 0.056% (slow, -20 C), a little over the
+within 0.01%. The two currents' movements differ by at most 0.065% (slow, -20 C), a little over the
 0.05% that the plan aims at.
 
 | Corner | Temperature | i_ptat moves | i_flat moves | psrr_ptat_dc | psrr_flat_dc |
 |---|---|---|---|---|---|
-| typical | -20 C | -0.025% | 0.000% | 58.2 dB | 133 dB |
-| typical | 100 C | +0.060% | +0.025% | 50.4 dB | 58.0 dB |
-| slow | -20 C | -0.068% | -0.012% | 49.3 dB | 64.5 dB |
-| slow | 100 C | +0.034% | +0.013% | 55.3 dB | 63.9 dB |
-| fast | -20 C | +0.021% | +0.013% | 59.6 dB | 64.1 dB |
-| fast | 100 C | +0.088% | +0.039% | 47.2 dB | 54.1 dB |
+| typical | -20 C | -0.035% | -0.003% | 55.2 dB | 76.3 dB |
+| typical | 100 C | +0.058% | +0.026% | 50.8 dB | 57.9 dB |
+| slow | -20 C | -0.081% | -0.016% | 47.9 dB | 62.1 dB |
+| slow | 100 C | +0.029% | +0.012% | 56.8 dB | 64.4 dB |
+| fast | -20 C | +0.013% | +0.010% | 63.8 dB | 65.9 dB |
+| fast | 100 C | +0.087% | +0.040% | 47.2 dB | 53.9 dB |
+
+The 10 MHz rejection fell from at least 34.7 dB with the mirror bank's schematic to at least 27.6 dB with
+its extracted layout (fast, -20 C). Which of the drawn bank's parasitics takes it has not been traced.
 
 ## Ring frequencies at the corners
 
@@ -214,16 +230,16 @@ benches start at their running level").
 
 | Corner | Temperature | f_ptat | f_flat | X | Reading |
 |---|---|---|---|---|---|
-| typical, 1.2 V | -20 C | 42.5 MHz | 46.9 MHz | 0.9058 | -20.30 C |
-| typical, 1.2 V | 25 C | 53.4 MHz | 51.9 MHz | 1.0290 | 24.60 C |
-| typical, 1.2 V | 100 C | 73.8 MHz | 61.6 MHz | 1.1975 | 99.92 C |
-| slow, 1.08 V | -20 C | 33.7 MHz | 37.4 MHz | 0.9011 | -21.88 C |
-| slow, 1.08 V | 100 C | 59.7 MHz | 49.5 MHz | 1.2047 | 103.51 C |
-| fast, 1.32 V | -20 C | 56.4 MHz | 62.0 MHz | 0.9097 | -18.99 C |
-| fast, 1.32 V | 100 C | 94.5 MHz | 79.7 MHz | 1.1858 | 94.13 C |
+| typical, 1.2 V | -20 C | 42.3 MHz | 46.8 MHz | 0.9053 | -20.38 C |
+| typical, 1.2 V | 25 C | 53.3 MHz | 51.7 MHz | 1.0296 | 24.83 C |
+| typical, 1.2 V | 100 C | 73.9 MHz | 61.6 MHz | 1.1997 | 100.05 C |
+| slow, 1.08 V | -20 C | 33.3 MHz | 37.0 MHz | 0.9006 | -21.99 C |
+| slow, 1.08 V | 100 C | 59.3 MHz | 49.2 MHz | 1.2071 | 103.77 C |
+| fast, 1.32 V | -20 C | 56.6 MHz | 62.3 MHz | 0.9090 | -19.09 C |
+| fast, 1.32 V | 100 C | 95.3 MHz | 80.2 MHz | 1.1877 | 94.14 C |
 
 The slow and fast readings use the typical trim, so their offsets are what a two-point trim removes.
-The fastest ring is 94.5 MHz, inside the 120 MHz allowed and the 7.5 ns at which the logic is timed.
+The fastest ring is 95.3 MHz, inside the 120 MHz allowed and the 7.5 ns at which the logic is timed.
 
 ## Model
 
@@ -283,15 +299,17 @@ spread could not be separated: reading each sample's X through the typical k(T) 
 
 ## Power
 
-At 1.2 V, 25 C, typical, the analog part takes 16.3 µA, 19.5 µW (power bench). Of that, the two ring
+At 1.2 V, 25 C, typical, the analog part takes 16.5 µA, 19.7 µW (power bench of the sign-off run on
+commit 9e936f7). Of that, the two ring
 currents are about 3.0 µA (i_ptat 1.53 µA and i_flat 1.47 µA at 25 C, model block benches), and the
 pcas branch about 0.34 µA.
 
 The conversion logic takes 36.7 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
 53.4 MHz and 51.9 MHz (conversion bench of `make reading`, typical, 25 C, with the core, converter and
 start-up extracted), clk at 10 MHz and the activity of one conversion of 12,500 flat cycles in the RTL
-testbench, simulated on the routed netlist (flow bench on commit 9ff8825 and in the sign-off run on commit
-b3344fa, with the same figures).
+testbench, simulated on the routed netlist (flow bench on commit 9ff8825 and in the sign-off runs on commits
+b3344fa and 9e936f7, with the same figures). The drawn rings run at 53.3 MHz and 51.7 MHz there, and the
+flow bench's activity was not rerun at those rates.
 
 The power pass sorts the cells into groups with OpenSTA's own queries (flow/typical_power.tcl): the
 buffers on a data port's net, the registers by the clock that reaches them (`all_registers -clock`), the
@@ -315,7 +333,7 @@ moves the figure by about 1.3 µW.
 
 OpenSTA adds the default internal-power group of a flip-flop's clock pin to its conditional groups, so
 the clock power of every sg13g2_dfrbpq_1 is counted twice. The row keeps the stock report's figure. The
-total is 56.2 µW against the 60 µW goal, which is met with 3.8 µW of margin, just less than the 4 µW that the
+total is 56.4 µW against the 60 µW goal, which is met with 3.6 µW of margin, less than the 4 µW that the
 plan asked for (note "The counters take more than the power row allows").
 
 ## Layout
@@ -391,8 +409,9 @@ outline, the pins and a blockage over every metal layer that the macro uses, les
 it with the kit's technology LEF and links one instance (`openroad -exit layout/read_abstract.tcl`, run by
 the tests). The behavioural view `rtl/tsense_analog.v` (generated by `make analog-view` from the committed
 typical trim) turns a temperature input in hundredths of a degree into the two ring clocks at the model's
-typical frequencies. Its test converts at 0 C and 80 C through the conversion logic in Icarus and reads back
--0.006 C and 79.979 C, against 0.5 C allowed (test run on commit efdbd4d).
+typical frequencies. Its test converts at 0 C and 80 C through the conversion logic in Icarus, with a window of 12,500
+flat cycles, and reads codes 12,042 and 14,479, which the typical trim turns into 0.045 C and 80.012 C,
+against 0.5 C allowed (view and trim of commit 9e936f7 and after).
 
 ## Corner crossings
 
@@ -543,39 +562,49 @@ edges, and the code must match it within one count. Timing uses the flow's one n
 extraction at both libraries. The flow's GDS was not checked with DRC or LVS.
 ## CPU time of the sign-off run
 
-`make signoff` (all four configurations, every planted fault, under `/usr/bin/time`, 8 cores):
+`make signoff` (every configuration, every planted fault, under `/usr/bin/time`, 8 cores):
 
 | Commit | Change | Wall time | CPU time |
 |---|---|---|---|
 | 1711256 | logic with the end probe and the window registers, benches on gear | 30.3 min | 205.2 min |
 | b3344fa | whole-circuit benches on trap with a 200 ps step, start-up bench on trap | 24.1 min | 166.5 min |
+| 9e936f7 | every leaf drawn and extracted, the macro and its configuration, eight configurations one after another | 32.3 min | 212.2 min |
+| b76729e | each leaf's extraction less its shorted dummies, the drawn blocks' configurations beside the whole sensor's | 22.9 min | 165.8 min |
 
-Time of each bench's runs, from the run folders' file times (first file written to last), eight runs
-at a time on the 8 cores, so each run's wall time stands for its CPU time:
+The run on b76729e is short by about six minutes of planted faults: its three mirror-bank faults failed to
+build, because the kit's PCell library wrote its fixed-name files into one temporary folder for three
+builds at once. Each layout build now has a temporary folder of its own.
 
-| Bench | Runs | 1711256 | b3344fa |
-|---|---|---|---|
-| startup | 6 | 59.0 min | 48.3 min |
-| supply | 11 | 50.7 min | 29.3 min |
-| model (with its seeded samples) | 18 | 25.3 min | 31.5 min |
-| ripple | 6 | 20.6 min | 12.7 min |
-| conversion | 7 | 20.3 min | 13.6 min |
-| psrr | 6 | 4.9 min | 5.6 min |
-| flow, power, rtl, psrr_ac, stability | 15 | 3.7 min | 3.9 min |
-| planted faults (wall time of the check) | 4 | 4.6 min | 4.7 min |
+Each whole-circuit bench was first timed alone at the fast corner, 100 C, one run each and one thread
+(`signoff sim`, mirror bank extracted, rings from their schematics, while other work shared the machine):
+startup 544 s, supply 255 s, conversion 190 s, ripple 177 s and the model 146 s. On the same load the
+conversion took 192 s with every leaf extracted and 170 s with the mirror bank from its schematic, so the
+drawn bank's 22 units and coupling capacitors cost about 12%, while the drawn rings cost nothing that the
+load did not hide. The extracted core also holds 16 dummy npn13G2 and two dummy rhigh, the mirror bank
+four dummy PMOS and each ring seven dummy MOS, all with every terminal on one net. Run by hand on the
+deck of that conversion, one conversion at fast, 100 C took 189 s with them and 136 s without, at the same
+code, which is why the whole-circuit benches simulate each leaf's extraction less those devices.
 
-The model's benches did not change between the two runs, so its 6 minutes of difference show how much
-these file times move with the load of the machine. Run alone, one thread each, the start-up bench took
-555 s on gear and 380 s on trap at fast, 100 C, and 259 s and 183 s at slow, -20 C (note "The start-up
-bench keeps reltol 1e-4"); the whole-circuit frame took 72 s on gear with a 100 ps step and 42 s on trap
-with a 200 ps step at fast, 100 C, and 67 s and 38 s at slow, -20 C (section Solver settings).
+Time of each bench's runs in the run on 9e936f7, from the run folders' file times (first file written to
+last), eight runs at a time on the 8 cores, so each run's wall time stands for its CPU time:
 
-`.ci/run` on a fresh clone of commit 0e66b1d with an empty HOME (set-up, `make reading`, the tests, the
-layout rule measurement and the four sign-off configurations with every planted fault) took 27.3 minutes
-on 8 cores and 167.9 CPU minutes (`/usr/bin/time`), with all four configurations at SIGNOFF PASS and the
-same figures as the sign-off run on commit b3344fa. That is within the 30 minutes and 200 CPU minutes
-aimed at; the run on commit 9b31efd, before trap integration, had taken 35.1 minutes and 217.3 CPU
-minutes. The same CI on a fresh clone of commit d1231e0, whose flow scripts look cells up differently but
-give the same figures, took 29.8 minutes and 187.8 CPU minutes, all 31 figures equal to the run on
-b3344fa. The 20 CPU minutes between the two runs of nearly the same code show how much the machine's load
-moves these times; the 30 minutes are met by little.
+| Bench | Runs | 1711256 | b3344fa | 9e936f7 |
+|---|---|---|---|---|
+| startup | 6 | 59.0 min | 48.3 min | 58.4 min |
+| supply | 11 | 50.7 min | 29.3 min | 38.6 min |
+| model (with its seeded samples) | 18 | 25.3 min | 31.5 min | 39.1 min |
+| ripple | 6 | 20.6 min | 12.7 min | 16.1 min |
+| conversion | 7 | 20.3 min | 13.6 min | not read |
+| psrr | 6 | 4.9 min | 5.6 min | 6.4 min |
+| flow, power, rtl, psrr_ac, stability | 15 | 3.7 min | 3.9 min | 4.4 min |
+| planted faults (wall time of the check) | 4 | 4.6 min | 4.7 min | 6.3 min |
+
+The conversion folders of the run on 9e936f7 hold a file copied in with an older time, so their span was
+not read. Run alone, one thread each, the start-up bench took 555 s on gear and 380 s on trap at fast,
+100 C, and 259 s and 183 s at slow, -20 C, on commit 1711256 (note "The start-up bench keeps reltol
+1e-4"); the whole-circuit frame took 72 s on gear with a 100 ps step and 42 s on trap with a 200 ps step
+at fast, 100 C, and 67 s and 38 s at slow, -20 C (section Solver settings).
+
+Earlier `.ci/run` runs on a fresh clone with an empty HOME took 27.3 minutes and 167.9 CPU minutes
+(commit 0e66b1d) and 29.8 minutes and 187.8 CPU minutes (commit d1231e0), with the mirror bank, rings and
+buffers still schematics.

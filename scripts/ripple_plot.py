@@ -1,6 +1,6 @@
 """Reading shift against ripple frequency for the datasheet: python3 scripts/ripple_plot.py VALUES PNG.
 
-VALUES is the values.csv of `make ripple-sweep` (needs matplotlib).
+VALUES is the values.csv of `make ripple-sweep` (needs matplotlib). Prints the points as a Markdown table.
 """
 
 import csv
@@ -34,8 +34,17 @@ def points(path):
 
 
 def main(values, png):
+    found = points(values)
+    corners = list(found)
+    print("| Ripple frequency | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for frequency in sorted({mhz for pairs in found.values() for mhz, _ in pairs}):
+        shifts = [dict(found[corner]).get(frequency) for corner in corners]
+        cells = ["not run" if shift is None else f"{shift:.3f} C" for shift in shifts]
+        print(f"| {frequency:g} MHz | " + " | ".join(cells) + " |")
+
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner, pairs in points(values).items():
+    for corner, pairs in found.items():
         frequencies, shifts = zip(*pairs)
         axes.plot(frequencies, shifts, "o-", color=COLOURS.get(corner, "tab:green"), label=corner)
     axes.axhline(0.5, color="grey", linestyle="--", linewidth=1, label="limit at 10 MHz")

@@ -222,6 +222,31 @@ within 0.01%. The two currents' movements differ by at most 0.065% (slow, -20 C)
 The 10 MHz rejection fell from at least 34.7 dB with the mirror bank's schematic to at least 27.6 dB with
 its extracted layout (fast, -20 C). Which of the drawn bank's parasitics takes it has not been traced.
 
+## Supply ripple against frequency
+
+Reading shift under 50 mV peak-to-peak square ripple on VDD from 100 kHz to 50 MHz, whole circuit from the
+extracted leaves, 10 µs windows that hold a whole number of ripple periods, typical trim (`make
+ripple-sweep` on commit 95230b5, outside CI; the table is in [ripple_sweep.md](ripple_sweep.md), generated
+by that target). The specification's row holds 0.5 C at 10 MHz only.
+
+| Ripple frequency | typical, 25 C | slow, -20 C |
+|---|---|---|
+| 100 kHz | 0.016 C | 0.011 C |
+| 300 kHz | 0.004 C | 0.015 C |
+| 1 MHz | 0.011 C | 0.028 C |
+| 3 MHz | 0.019 C | 0.038 C |
+| 10 MHz | 0.074 C | 0.146 C |
+| 30 MHz | 0.238 C | 0.458 C |
+| 50 MHz | 0.404 C | 0.724 C |
+
+![Reading shift against ripple frequency](plots/ripple_sweep.png)
+
+Up to 3 MHz the reading moves by hundredths of a degree. Above 10 MHz the shift grows about as the ripple frequency, and at 50 MHz at the slow corner
+it reaches 0.72 C, above the 0.5 C that the row allows at 10 MHz. There the ripple comes near the rings'
+own 33 MHz to 37 MHz; what carries it into X (the π filters, the buffers' supply or the rings' coupling)
+has not been traced. An SoC that puts tsense on a rail with strong ripple above 30 MHz should filter it or
+hold conversions off it.
+
 ## Ring frequencies at the corners
 
 From the conversion bench of the same run, whole circuit with the logic in d_cosim, 5 µs window, read

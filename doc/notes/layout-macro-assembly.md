@@ -23,3 +23,7 @@ columns above and below the start-up. The four pins are the ends of their column
   moves the macro's lower-left corner to the origin.
 - **A via pad met the buffer's Metal1.** The 0.4 µm Metal1 pad of a via stack on the buffer's pbias bar
   came 0.13 µm from the next shape (M1.b). The Metal1 pad of a stack is now 0.3 µm, the bar's own width.
+- **Planted faults' builds collided.** Sign-off builds the three planted faults of the mirror bank in
+  copies of the project at the same time, and the kit's PCell library writes its fixed-name files into
+  the one temporary folder, so in the run on commit b76729e all three builds stopped on a missing
+  file and no fault was judged. Each layout build now sets a temporary folder of its own.

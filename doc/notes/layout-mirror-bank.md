@@ -9,8 +9,9 @@ those with a vss bottom plate below it, so that no signal route crosses a capaci
 block is 182.9 × 180.2 µm, of which cap_cmim takes 16,123 µm² (49%); the top row of caps sets its width.
 
 Its own row, ptat_copy_ratio, is the PTAT copy's current over a 64u/8u reference diode's at 2 µA, with both
-rails held at 0.47 V (`signoff run signoff/bias_mirror.toml`). It reads 0.7338 to 0.7407 extracted against
-0.7338 to 0.7407 in the schematic, within a band of 0.72 to 0.755. A copy drawn at half width reads 0.37
+rails held at 0.47 V (`signoff run signoff/bias_mirror.toml` in the sign-off run on commit 9e936f7). It
+reads 0.7338 to 0.7407 over the three corners, within a band of 0.72 to 0.755, and the schematic reads the
+same to within 0.0001. A copy drawn at half width reads 0.37
 and one that lost a unit of four about 0.55.
 
 ## What went wrong on the way

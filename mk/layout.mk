@@ -1,12 +1,11 @@
 # Drawn analog blocks: KLayout scripts from the kit's PCells, run from the project root, then the macro
-# assembled from them and its abstract view, and each leaf's extracted netlist without its shorted
-# dummies, which the whole-circuit benches simulate
+# assembled from them and its abstract view
 
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/layout
 LAYOUT_CELLS := dvbe_core vbe_converter startup bias_mirror starved_ring ring_buffer
 
-.PHONY: layout layout-plots
+.PHONY: layout extracted layout-plots
 
 # The PCell library writes fixed-name files in the temporary folder, so the cells are built one after
 # another in a single recipe, in a temporary folder of this build's own, because sign-off builds the
@@ -17,6 +16,11 @@ layout:
 	  TMPDIR=$$pcells $(PYTHON_EXE) layout/$$cell.py $(LAYOUT_BUILD)/$$cell.gds || exit 1; done; rm -rf $$pcells
 	$(PYTHON_EXE) layout/tsense.py $(LAYOUT_BUILD)/tsense.gds
 	$(PYTHON_EXE) layout/abstract.py $(LAYOUT_BUILD)/tsense.gds $(LAYOUT_BUILD)/tsense.lef
+
+# Each leaf's extraction less its shorted dummies, for the whole-circuit benches. It is a target of its
+# own because the extraction matches the layout against its schematic, and a planted layout fault must
+# reach its configuration's LVS rather than stop its build.
+extracted: layout
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml && \
 	  python3 -m tsense.netlist build/extracted/$$cell.spice $(LAYOUT_BUILD)/$$cell.extracted.spice || exit 1; done
 

@@ -69,10 +69,16 @@ Every drawn leaf passes its own configuration (SIGNOFF PASS), and the assembled 
 
 This is not a release. Every row of the specification and the power goal is met, and the whole analog
 macro is drawn and extracted. The start-up row holds by 0.3 µs in the sign-off run and by 0.08 µs in the
-bench run of the commit after it, at slow, -20 C. One item stands in `signoff/pending`, not a row of the
-specification: a corner-crossing miss outside the specification's corners. The 10 MHz rejection at ss
+bench run of the commit after it, at slow, -20 C. Two items stand in `signoff/pending`, neither a row of the
+specification: the CI time below, and a corner-crossing miss outside the specification's corners. The 10 MHz rejection at ss
 with bcs passives read 16.5 dB against 20 dB in `make crossings` with the mirror bank's schematic, from an
 .ac about an operating point where the rings sit at their midpoint (datasheet, section Corner crossings).
+
+`.ci/run` on a fresh clone of commit 32567cf with an empty HOME took 31.3 minutes and 190 CPU minutes on 8
+cores, over the 30 minutes aimed at, so the CI time stands in `signoff/pending` too. That run passed the
+tests and the whole sensor's configuration with every row and planted fault, but the start-up's and the
+ring's layout faults could not be built there, because `make layout` also extracted each leaf and so
+refused the faulted layout. The extraction is now a target of its own (`make extracted`).
 
 ## Set-up and use
 

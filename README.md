@@ -79,6 +79,8 @@ cores, over the 30 minutes aimed at, so the CI time stands in `signoff/pending` 
 tests and the whole sensor's configuration with every row and planted fault, but the start-up's and the
 ring's layout faults could not be built there, because `make layout` also extracted each leaf and so
 refused the faulted layout. The extraction is now a target of its own (`make extracted`).
+`.ci/run` on a fresh clone of commit 113b483, which has that fix, took 30.9 minutes and 184.6 CPU minutes,
+with all eight configurations at SIGNOFF PASS and every planted fault caught.
 
 ## Set-up and use
 

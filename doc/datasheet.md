@@ -643,3 +643,8 @@ row met and all four planted faults caught (its rows took 22.0 minutes and its f
 figures equal the run on 9e936f7 to the digits shown above except for the rows that the shorted dummies'
 removal moved: startup 19.92 µs (slow, -20 C), error_trimmed 1.32 C (slow, sample 1), error_untrimmed
 17.4 C (fast, sample 4) and supply_shift_mismatch 0.28 C (typical, 100 C, sample 4).
+
+The same CI on a fresh clone of commit 113b483, where each leaf's extraction is a target of its own so
+that the start-up's and the ring's layout faults can be built, took 30.9 minutes and 184.6 CPU minutes,
+with all eight configurations at SIGNOFF PASS and every planted fault caught (the whole sensor's rows
+21.6 minutes, its faults 5.4 minutes).

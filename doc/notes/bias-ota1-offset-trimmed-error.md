@@ -1,6 +1,6 @@
 # OTA1's offset took one mismatch sample past the trimmed error row
 
-With the mirror bank, rings and buffers drawn, the sign-off run on commit cb02fbb read error_trimmed at
+With the mirror bank, rings and buffers drawn, the sign-off run on commit ce10eed read error_trimmed at
 2.61 C for sample 5 at typical, against 2.0 C, while the other 14 samples stayed within 1.75 C. The
 samples are new draws whenever the extracted netlists change, because each device takes its draw in the
 order of the netlist, so the landed design's 1.49 C had been one set of 15 draws.

@@ -9,7 +9,7 @@ vdd, as two separate wells.
 
 Extracted, a ring carries 7.9 fF of wiring (about 1.4 fF on each of n1 to n4, 2.8 fF on out and 3.2 fF on
 vring) and a buffer 5.0 fF. That is close to the 0.6 fF a node and 2 fF on vring that the schematic had
-estimated, so the whole circuit's rates moved by less than 0.5% at typical (make trim on commit cb02fbb:
+estimated, so the whole circuit's rates moved by less than 0.5% at typical (make trim, committed as ce10eed:
 42.36 MHz against 42.56 MHz for the PTAT ring at -20 C, model at the typical corner).
 
 ## What went wrong on the way

@@ -21,12 +21,12 @@ build/.setup: requirements.txt
 	@touch $@
 
 # the main job: one conversion of the whole circuit at typical, 25 C, with its reading; the
-# configuration simulates the drawn core, converter and start-up, so their layouts are built first
+# configuration simulates every drawn leaf's extraction, so the layouts are built and extracted first
 reading: setup rtl extracted
 	signoff sim $(CONFIG) conversion --corner typical --at temp=25
 
-# regenerates the committed typical trim, and the behavioural view from it, from the model at the typical corner, with the core,
-# converter and start-up extracted: the short stability bench leaves signoff's netlist of all six blocks
+# regenerates the committed typical trim, and the behavioural view from it, from the model at the
+# typical corner with every leaf extracted: the short stability bench leaves signoff's netlist of all six
 TRIM_CELLS := build/trim_cells/spec/stability/typical_temp_-20.0/cells.spice
 trim: setup extracted
 	rm -rf build/trim_cells

@@ -1,82 +1,47 @@
-* tsense analog supply power while both rings run
-.include $ROOT/benches/frame.inc
+* tsense analog supply power while both rings run, the extracted macro on the logic's clock port nets
+.include $ROOT/circuits/tsense.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Xmacro vdd 0 clk_ptat clk_flat tsense
+
+* conversion logic's clock port nets
+* Each is a gate cell's clock pin and the routed wire (flow bench parasitics: 6.8 fF and 10.3 fF of wire,
+* 12.6 fF and 16.1 fF in all). The gate cells and their enables run from a supply of their own, so that
+* their power stays in the logic's figure.
+Vlogic vdd_logic 0 {vdd}
+Xgate_ptat gclk_ptat clk_ptat vdd_logic vdd_logic 0 sg13g2_lgcp_1
+Xgate_flat gclk_flat clk_flat vdd_logic vdd_logic 0 sg13g2_lgcp_1
+Cwire_ptat clk_ptat 0 6.8f
+Cwire_flat clk_flat 0 10.3f
+
+* One output held low starts each ring, and each rail starts near its running level. The rails settle
+* within a few hundred nanoseconds and the bias lines recover from the buffers' first edges within
+* about 2 us, so the mean is taken from 2.5 us.
+.ic v(xmacro.xrings.ring_ptat)=0 v(xmacro.xrings.ring_flat)=0 v(xmacro.i_ptat)=0.47 v(xmacro.i_flat)=0.47
 
 .csparam vdd_level={vdd}
 
 .control
-* Trapezoidal integration at reltol 1e-3 with a 200 ps maximum step puts X 0.026% below a tight run at
-* fast, 100 C and 0.005% below at slow, -20 C, as gear with a 100 ps step did, in under 60% of its time
-* (make tolerance)
 option reltol=1e-3 method=trap
-set wr_singlescale
-set wr_vecnames
-save i(vsupply) v(supply) v(clk_ptat) v(clk_flat) i(vmeter_ptat) i(vmeter_flat) i(vhold_ptat) i(vhold_flat)
+save i(vsupply) v(clk_ptat) v(clk_flat)
 let half = vdd_level / 2
-let level_ptat = 0.47
-let level_flat = 0.47
-let prior_level_ptat = level_ptat
-let prior_level_flat = level_flat
-let prior_current_ptat = 0
-let prior_current_flat = 0
-let power_ptat = 4
-let power_flat = 4
+tran 50p 7.5u 0 200p
 
-* running rails
-* Short runs with the rails held, until a step moves neither rail by 2 mV, six runs at most. A step
-* takes the ring's current as the rail to the power last seen between two runs 1 mV apart or more,
-* at first the fourth power. Each mean runs between two rising clock edges on the integral of the
-* current, because a plain average from one edge to the other took the current at the nearest time
-* points and scattered by 0.05%. The counters live in the constant plot, so that they outlive each
-* run's plot.
-setplot const
-let held_runs = 0
-let moved = 1
-alter vhold_search dc = 1
-while moved > 2e-3
-  if held_runs >= 6
-    echo "Error: the running rails still moved by $&moved V after $&held_runs held runs"
-    break
-  end
-  let held_runs = held_runs + 1
-  alter vhold_ptat dc = $&level_ptat
-  alter vhold_flat dc = $&level_flat
-  tran 50p 120n 0 200p
-  let moved = 0
-  foreach ring ptat flat
-    meas tran first when v(clk_$ring)=$&half rise=1 td=20n
-    meas tran last when v(clk_$ring)=$&half rise=last
-    let charge = integ(i(vmeter_$ring))
-    let surplus = integ(i(vhold_$ring))
-    meas tran charge_first find charge at=$&first
-    meas tran charge_last find charge at=$&last
-    meas tran surplus_first find surplus at=$&first
-    meas tran surplus_last find surplus at=$&last
-    let current = (charge_last - charge_first) / (last - first)
-    let excess = (surplus_last - surplus_first) / (last - first)
-    if abs(level_$ring - prior_level_$ring) > 1e-3
-      let power_$ring = ln(current / prior_current_$ring) / ln(level_$ring / prior_level_$ring)
-    end
-    let next = level_$ring * (1 + excess / current)^(1 / power_$ring)
-    if abs(next - level_$ring) > moved
-      let moved = abs(next - level_$ring)
-    end
-    let prior_current_$ring = current
-    let prior_level_$ring = level_$ring
-    let level_$ring = next
-  end
-end
-alter vhold_search dc = 0
-alter vhold_ptat dc = $&level_ptat
-alter vhold_flat dc = $&level_flat
-echo "held_runs = $&held_runs"
-echo "rail_ptat_v = $&level_ptat"
-echo "rail_flat_v = $&level_flat"
-
-tran 50p 2.5u 0 200p
-meas tran supply_current avg i(vsupply) from=0.5u to=2.5u
+* mean over whole flat periods, from its first rising edge after 2.5 us to its last
+meas tran first when v(clk_flat)=$&half rise=1 td=2.5u
+meas tran last when v(clk_flat)=$&half rise=last
+meas tran supply_current avg i(vsupply) from=$&first to=$&last
 let analog_uw = -supply_current * vdd_level * 1e6
 echo "analog_uw = $&analog_uw"
+
+* ring rates over the same window
+meas tran edges_ptat trig v(clk_ptat) val=$&half rise=1 td=2.5u targ v(clk_ptat) val=$&half rise=101 td=2.5u
+meas tran edges_flat trig v(clk_flat) val=$&half rise=1 td=2.5u targ v(clk_flat) val=$&half rise=101 td=2.5u
+let f_ptat_mhz = 100 / edges_ptat / 1e6
+let f_flat_mhz = 100 / edges_flat / 1e6
+echo "f_ptat_mhz = $&f_ptat_mhz"
+echo "f_flat_mhz = $&f_flat_mhz"
 .endc
 .end

@@ -17,12 +17,15 @@ layout:
 	$(PYTHON_EXE) layout/tsense.py $(LAYOUT_BUILD)/tsense.gds
 	$(PYTHON_EXE) layout/abstract.py $(LAYOUT_BUILD)/tsense.gds $(LAYOUT_BUILD)/tsense.lef
 
-# Each leaf's extraction less its shorted dummies, for the whole-circuit benches. It is a target of its
-# own because the extraction matches the layout against its schematic, and a planted layout fault must
-# reach its configuration's LVS rather than stop its build.
+# Each leaf's extraction less its shorted dummies, for the whole-circuit benches, and the assembled
+# macro's, for the power bench. It is a target of its own because the extraction matches the layout
+# against its schematic, and a planted layout fault must reach its configuration's LVS rather than stop
+# its build.
 extracted: layout
 	for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml && \
 	  python3 -m tsense.netlist build/extracted/$$cell.spice $(LAYOUT_BUILD)/$$cell.extracted.spice || exit 1; done
+	signoff extract signoff/tsense_macro.toml tsense
+	python3 -m tsense.netlist build/extracted/tsense.spice $(LAYOUT_BUILD)/tsense.extracted.spice
 
 # the layout pictures and the macro's floorplan plot; the area split is printed
 layout-plots: layout

@@ -166,9 +166,9 @@ LANE_PITCH = 0.8
 
 # Metal4 columns of the channel, left to right: nets of the left column only, shared nets, the
 # mirror's own joins
-COLUMNS = ["vbe", "r2_top", "vss", "vdd", "clk_ptat", "clk_flat", "pg_ptat", "pg_ctat", "pcas", "nb_tail",
+COLUMNS = ["vbe", "r2_top", "vss", "vdd", "pg_ptat", "pg_ctat", "pcas", "nb_tail",
            "i_ptat", "i_flat", "pbias_ptat", "pbias_flat", "ptat_drain", "flat_drain"]
-PINS = ["vdd", "vss", "clk_ptat", "clk_flat"]
+PINS = ["vdd", "vss"]
 
 # named routes, each a net and the leaf ports that it joins across the channel; the ring pair's ports
 # join through lanes of their own, below
@@ -187,8 +187,6 @@ ROUTES = {
     "i_flat": ["mirror.i_flat"],
     "pbias_ptat": ["mirror.pbias_ptat"],
     "pbias_flat": ["mirror.pbias_flat"],
-    "clk_ptat": [],
-    "clk_flat": [],
 }
 
 # Ring pair: the flat ring is the PTAT ring mirrored about x = 7.35 of the ring's own frame, so that
@@ -200,8 +198,13 @@ BUFFER_Y = 13.77
 # Lanes of the ring pair, counted away from the pair: below it for the ports on its bottom edge, above
 # it for the buffers. A port on a buffer's side edge steps out sideways on Metal3 and rises on Metal4.
 BELOW = {"i_flat": 0, "vss": 1, "i_ptat": 2}
-ABOVE = {"clk_flat": 0, "clk_ptat": 1, "vss": 2, "pbias_ptat": 3, "pbias_flat": 4, "vdd": 5}
+ABOVE = {"clk_ptat": 0, "clk_flat": 0, "vss": 2, "pbias_ptat": 3, "pbias_flat": 4, "vdd": 5}
 SIDE_STEP = {"vss": 0, "pbias": 1, "vdd": 2}
+
+# Each clock leaves its buffer outward on lane 0, the PTAT clock to the left and the flat one to the
+# right, and drops on Metal4 beyond the side risers straight to its pin. Every femtofarad of these wires
+# costs about 0.075 uW at the typical ring rate, and a clock beside the other loads both.
+CLOCK_STEP = max(SIDE_STEP.values()) + 2
 
 macro = Macro("tsense")
 
@@ -233,7 +236,7 @@ mirror = macro.place("mirror", "bias_mirror", channel_right + mirror_box.right, 
 
 # ring pair lanes
 pair_bottom = pair_y + ring_box.bottom
-lane_ports = {net: [] for net in COLUMNS}
+lane_ports = {net: [] for net in COLUMNS + ["clk_ptat", "clk_flat"]}
 for net, lane in BELOW.items():
     y = pair_bottom - 1.0 - lane * LANE_PITCH
     ports = {"i_ptat": ["ring_ptat.vring"], "i_flat": ["ring_flat.vring"], "vss": ["ring_ptat.vss", "ring_flat.vss"]}[net]
@@ -274,5 +277,9 @@ pin_y = min(bottom, pair_bottom - 1.0 - max(BELOW.values()) * LANE_PITCH) - GAP
 for net in COLUMNS:
     column = first_column + COLUMNS.index(net) * COLUMN_PITCH
     macro.route(net, column, ROUTES[net] + lane_ports[net], pin_y if net in PINS else None)
+for ring, side in (("ptat", -1), ("flat", 1)):
+    box = macro.boxes[f"buffer_{ring}"][1]
+    edge = box.left if side < 0 else box.right
+    macro.route(f"clk_{ring}", edge + side * (1.0 + CLOCK_STEP * LANE_PITCH), lane_ports[f"clk_{ring}"], pin_y)
 
 macro.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "tsense.gds"))

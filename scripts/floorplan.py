@@ -89,9 +89,17 @@ def main(gds, png):
             if shape.is_text():
                 axes.plot(shape.dtext.x, shape.dtext.y, "k^", markersize=4)
                 names.append((shape.dtext.x, shape.dtext.y, shape.text_string))
-    if names:
-        x, y, _ = min(names)
-        axes.annotate("pins " + ", ".join(name for _, _, name in sorted(names)), (x, y), xytext=(0, -14),
+
+    # pins within 5 um of each other share one label
+    groups = []
+    for x, y, name in sorted(names):
+        if groups and x - groups[-1][-1][0] < 5.0:
+            groups[-1].append((x, y, name))
+        else:
+            groups.append([(x, y, name)])
+    for group in groups:
+        x, y, _ = group[0]
+        axes.annotate(", ".join(name for _, _, name in group), (x, y), xytext=(0, -14),
                       textcoords="offset points", fontsize=8, ha="center")
     axes.set_xlim(outline.left - 5, outline.right + 5)
     axes.set_ylim(outline.bottom - 25, outline.top + 5)

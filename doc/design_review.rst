@@ -382,8 +382,8 @@ Fifth review: the logic off the ring rate, as landed
 ----------------------------------------------------
 
 The landed logic was read as built (RTL, constraints, the flow's power report and the gate-latch note),
-its CI was rerun on a clean clone, and the RTL was run against review cases of its ports alone. Rows 1
-and 2 concern the power figures, rows 3 and 4 faults of the logic.
+its CI was rerun on a clean clone, and the RTL was run against review cases of its ports alone. Rows 1,
+2 and 5 concern the power figures, rows 3 and 4 faults of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -434,3 +434,9 @@ and 2 concern the power figures, rows 3 and 4 faults of the logic.
        gate behind the control gate, and every compare reads it (note "The window pin was read live").
      - logic_bench: window_smaller_while_busy, window_larger_while_busy and window_zero_while_busy at
        three rate pairs, start_after_smaller and start_after_larger, window_written_at_start
+   * - 5
+     - Extracted macro, logic's clock port nets: analog 24.0 uW, total 60.7 uW.
+     - high
+     - Clocks routed apart to pins of their own (note "Clock wiring of the macro took the power past
+       its row").
+     - power bench; power_total_uw goal

@@ -44,7 +44,7 @@ datasheet section Results against the specification).
 | startup | 19.7 us (slow, -20 C) | at most 20 us | whole circuit | met |
 | stability_core | 83.7 deg (fast, -20 C) | at least 60 deg | bias generator | met |
 | stability_converter | 67.9 deg (slow, -20 C) | at least 60 deg | bias generator | met |
-| power_analog | 19.7 uW (typical) | at most 60 uW | whole circuit | met |
+| power_analog | 21.6 uW (typical) | at most 60 uW | extracted macro on the logic's port nets (commit f15a136) | met |
 | power_logic | 36.7 uW (typical library) | at most 60 uW | routed power report | met |
 | model_agreement | 0.68 C (slow) | at most 1.0 C | model against whole circuit | met |
 | resolution_frequency | 33.2 MHz (slow) | at least 30 MHz | model | met |
@@ -59,11 +59,13 @@ datasheet section Results against the specification).
 | ptat_frequency_supply (own row) | 33.3 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
 | psrr_ptat_10mhz_ac (own row) | 27.6 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.4 mV (fast, 100 C) | at most 40 mV | bias generator | met |
-| goal power_total_uw | 56.4 uW | at most 60 uW | analog plus logic | met |
+| goal power_total_uw | 58.3 uW | at most 60 uW | analog plus logic | met |
 
-Every drawn leaf passes its own configuration (SIGNOFF PASS), and the assembled macro (59,279 µm²,
-299.9 × 197.7 µm) passes DRC, LVS against the top subcircuit and its abstract view's check, and reads
-0.13 C off at typical, 25 C from its extracted netlist.
+Every drawn leaf passes its own configuration (SIGNOFF PASS), and the assembled macro (59,082 µm²,
+298.9 × 197.7 µm) passes DRC, LVS against the top subcircuit and its abstract view's check, and reads
+0.16 C off at typical, 25 C from its extracted netlist (commit f15a136). The power bench simulates that
+extracted macro with each clock on the routed logic's port net (12.6 fF on clk_ptat and 16.1 fF on
+clk_flat, a gate cell's clock pin and its wire), and the power figures hold at those loads.
 
 ## Release status
 

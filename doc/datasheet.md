@@ -40,14 +40,22 @@ where g is a design constant from the typical corner and a and b are trimmed per
 ## Ports of the IP
 
 The pins sit on the macro's bottom edge, each the end of a 0.3 µm Metal4 column, 1 µm long (abstract view,
-positions from the lower-left corner).
+positions from the lower-left corner). The two clock pins lie below the ring pair, one on each side of it,
+and the supply pins beside the routing channel.
 
 | Pin | Direction | Layer | x | Meaning |
 |---|---|---|---|---|
-| vss | ground | Metal4 | 100.92 µm to 101.22 µm | |
-| vdd | supply | Metal4 | 101.92 µm to 102.22 µm | 1.08 V to 1.32 V, the CPU's core rail |
-| clk_ptat | out | Metal4 | 102.92 µm to 103.22 µm | buffered PTAT ring clock, full swing |
-| clk_flat | out | Metal4 | 103.92 µm to 104.22 µm | buffered flat ring clock, full swing |
+| clk_ptat | out | Metal4 | 0.05 µm to 0.35 µm | buffered PTAT ring clock, full swing |
+| clk_flat | out | Metal4 | 29.43 µm to 29.73 µm | buffered flat ring clock, full swing |
+| vss | ground | Metal4 | 101.92 µm to 102.22 µm | |
+| vdd | supply | Metal4 | 102.92 µm to 103.22 µm | 1.08 V to 1.32 V, the CPU's core rail |
+
+Each clock pin drives the conversion logic's port net. The analog power figure holds with the routed
+logic's own nets on them, a gate cell's clock pin plus wire, 12.6 fF on clk_ptat and 16.1 fF on clk_flat
+(section Conversion logic), and rises by about 0.075 µW for every further femtofarad on a clock. The
+other whole-circuit figures are taken with 5 fF on each clock. The load moves the buffer's own supply
+current, not the ring's rate: with 17 fF more on clk_ptat, the power bench read the PTAT ring at 53.265 MHz
+instead of 53.259 MHz (commits db87e3b and f15a136).
 
 ## Ports of the conversion logic
 
@@ -98,9 +106,9 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 | Error after two-point trim, 5 samples a corner | | | 1.42 C (slow, sample 4) | model |
 | Error before trim, typical trim | | | 16.4 C (fast, sample 1) | model |
 | DC supply rejection of i_ptat and i_flat | 47.2 dB and 53.9 dB (fast, 100 C) | | | psrr bench |
-| Analog power | | 19.7 µW | | power bench |
+| Analog power | | 21.6 µW | | power bench, extracted macro on the logic's port nets |
 | Logic power | | 36.7 µW | | routed power report |
-| Area of the macro | | 59,279 µm² (299.9 × 197.7 µm) | | layout |
+| Area of the macro | | 59,082 µm² (298.9 × 197.7 µm) | | layout |
 
 Every figure comes from the extracted layout of every analog block, except the model's, which are
 built from block benches of the same extracted netlists.
@@ -145,7 +153,7 @@ of 19.7 µs and error_trimmed at 1.32 C (slow, sample 1) over 15 new draws, and 
 | startup | 19.7 µs | slow, -20 C | at most 20 µs | whole circuit | met |
 | stability_core | 83.7 deg | fast, -20 C | at least 60 deg | bias generator, loop opened | met |
 | stability_converter | 67.9 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
-| power_analog | 19.7 µW | typical, 25 C | at most 60 µW | whole circuit | met |
+| power_analog | 21.6 µW | typical, 25 C | at most 60 µW | extracted macro on the logic's port nets, commit f15a136 | met |
 | power_logic | 36.7 µW | typical library | at most 60 µW | routed power report | met |
 | model_agreement | 0.68 C | slow | at most 1.0 C | model against the whole circuit | met |
 | resolution_frequency | 33.2 MHz | slow | at least 30 MHz | model | met |
@@ -163,7 +171,7 @@ of 19.7 µs and error_trimmed at 1.32 C (slow, sample 1) over 15 new draws, and 
 | ptat_frequency_supply (own row) | 33.3 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
 | psrr_ptat_10mhz_ac (own row) | 27.6 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.4 mV | fast, 100 C | at most 40 mV | bias generator, operating point | met |
-| goal power_total_uw | 56.4 µW | typical | at most 60 µW | power_analog plus power_logic | met |
+| goal power_total_uw | 58.3 µW | typical | at most 60 µW | power_analog plus power_logic | met |
 
 The planted faults are the gate filters' joined top plate returned to vss (caught by
 psrr_ptat_10mhz_ac), the PTAT copy's cascode gates on the copies' own gate line (caught by
@@ -324,10 +332,18 @@ spread could not be separated: reading each sample's X through the typical k(T) 
 
 ## Power
 
-At 1.2 V, 25 C, typical, the analog part takes 16.5 µA, 19.7 µW (power bench of the sign-off run on
-commit 9e936f7). Of that, the two ring
-currents are about 3.0 µA (i_ptat 1.53 µA and i_flat 1.47 µA at 25 C, model block benches), and the
-pcas branch about 0.34 µA.
+At 1.2 V, 25 C, typical, the analog part takes 18.0 µA, 21.6 µW (power bench, `signoff sim` on commit
+f15a136). The bench simulates the assembled macro from its own extraction, so the routing between the
+leaves is included, with each clock output on the routed logic's port net: a sg13g2_lgcp_1 clock pin,
+enabled and fed from a supply of its own so that its power stays in the logic's figure, plus the routed
+wire of 6.8 fF (clk_ptat) and 10.3 fF (clk_flat). The supply current is averaged over whole flat-ring
+periods from 2.5 µs to 7.5 µs after the rings start, with the rings at 53.3 MHz and 51.7 MHz. Of that
+current the two ring currents are about 3.0 µA (i_ptat 1.53 µA and i_flat 1.47 µA at 25 C, model block
+benches), and the pcas branch about 0.34 µA.
+
+Each clock output runs from its buffer outward, away from the other ring's clock, and straight down to
+its own pin, so each carries about 3.9 fF of the macro's wiring and 0.1 fF between the two (macro
+extraction on commit f15a136, note "Clock wiring of the macro took the power past its row").
 
 The conversion logic takes 36.7 µW in the routed power report at typ_1p20V_25C, with the ring clocks at
 53.4 MHz and 51.9 MHz (conversion bench of `make reading`, typical, 25 C, with the core, converter and
@@ -358,8 +374,9 @@ moves the figure by about 1.3 µW.
 
 OpenSTA adds the default internal-power group of a flip-flop's clock pin to its conditional groups, so
 the clock power of every sg13g2_dfrbpq_1 is counted twice. The row keeps the stock report's figure. The
-total is 56.4 µW against the 60 µW goal, which is met with 3.6 µW of margin, less than the 4 µW that the
-plan asked for (note "The counters take more than the power row allows").
+total is 58.3 µW against the 60 µW goal, which is met with 1.7 µW of margin, less than the 4 µW that the
+plan asked for (notes "The counters take more than the power row allows" and "Clock wiring of the macro
+took the power past its row").
 
 ## Layout
 
@@ -377,7 +394,7 @@ in each ring), which LVS drops as well.
 | bias_mirror | 182.9 × 180.2 µm | 32,947 µm² | 587 fF | PTAT copy over a 64u/8u reference at 2 µA, 0.72 to 0.755 | 0.7370, 0.7338, 0.7407 | SIGNOFF PASS |
 | starved_ring | 7.6 × 14.6 µm | 111 µm² | 7.9 fF | frequency at 1.5 µA, a band a corner | 54.19, 49.75, 61.87 MHz | SIGNOFF PASS |
 | ring_buffer | 10.5 × 5.9 µm | 62 µm² | 5.0 fF | clock duty cycle, 0.34 to 0.59 | 0.418, 0.513, 0.376 | SIGNOFF PASS |
-| tsense (macro) | 299.9 × 197.7 µm | 59,279 µm² | 1,391 fF | reading at typical, 25 C, typical trim, at most 2 C | 0.13 C (typical only) | SIGNOFF PASS |
+| tsense (macro) | 298.9 × 197.7 µm | 59,082 µm² | 1,376 fF | reading at typical, 25 C, typical trim, at most 2 C | 0.16 C (typical only) | SIGNOFF PASS |
 
 The figures are from the sign-off run described under Results, and every leaf is DRC clean and matched by
 LVS. Our own measurement of LU.b and the wide-metal spacing rules (`make layout-rules`) finds no
@@ -404,25 +421,26 @@ Via1.
 ### The macro
 
 `layout/tsense.py` places the drawn leaves about one channel of Metal4 columns, one a net, and joins them
-with straight routes that it names one by one (note "The macro assembled"). The four pins are the ends of
-their columns on the bottom edge. `signoff/tsense_macro.toml` checks DRC and LVS of the whole macro
+with straight routes that it names one by one (note "The macro assembled"). The supply pins are the ends
+of their columns on the bottom edge. Each clock leaves its buffer on a lane of its own, outward from the
+ring pair, and drops on Metal4 beside the pair to its pin, so the two clocks never run side by side. `signoff/tsense_macro.toml` checks DRC and LVS of the whole macro
 against the top subcircuit `tsense`, the abstract view, and the reading on the extracted macro.
 
 ![Floorplan of the macro](plots/floorplan.png)
 
-Area split (`python3 scripts/floorplan.py`, on the macro of the sign-off run):
+Area split (`python3 scripts/floorplan.py`, on the macro of commit f15a136):
 
 | Part | Size | Area | Share |
 |---|---|---|---|
-| core | 96.1 × 103.2 µm | 9,919 µm² | 16.7% |
+| core | 96.1 × 103.2 µm | 9,919 µm² | 16.8% |
 | converter | 86.4 × 53.2 µm | 4,598 µm² | 7.8% |
 | start-up | 57.7 × 17.6 µm | 1,017 µm² | 1.7% |
-| mirror bank | 182.9 × 180.2 µm | 32,947 µm² | 55.6% |
+| mirror bank | 182.9 × 180.2 µm | 32,947 µm² | 55.8% |
 | ring pair (two rings, two buffers) | | 346 µm² | 0.6% |
-| channel, lanes, gaps and pins | | 10,451 µm² | 17.6% |
-| macro | 299.9 × 197.7 µm | 59,279 µm² | 100% |
+| channel, lanes, gaps and pins | | 10,254 µm² | 17.4% |
+| macro | 298.9 × 197.7 µm | 59,082 µm² | 100% |
 
-The aspect ratio is 1.52, and cap_cmim takes 17,672 µm², 29.8% of the macro (16,123 µm² of it in the mirror
+The aspect ratio is 1.51, and cap_cmim takes 17,672 µm², 29.9% of the macro (16,123 µm² of it in the mirror
 bank).
 
 ![The macro](plots/layout_tsense.png)

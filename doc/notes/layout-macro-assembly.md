@@ -6,7 +6,10 @@ Metal4 columns, one a net. The ring pair and the start-up sit side by side below
 mirrored so that its ports face the same channel, stands beyond it. A leaf's port reaches its net's
 column by one Metal3 stub. The ring pair's ports sit on several edges, so they first step out onto lanes
 of their own, below the pair for the rails and vss and above it for the buffers, and the lanes reach the
-columns above and below the start-up. The four pins are the ends of their columns on the bottom edge.
+columns above and below the start-up. The supply pins are the ends of their columns on the bottom edge.
+Each clock instead leaves its buffer outward, away from the other ring's clock, and drops beside the ring
+pair to a pin of its own on the bottom edge (note "Clock wiring of the macro took the power past its
+row").
 
 ## What went wrong on the way
 

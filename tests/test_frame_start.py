@@ -43,12 +43,13 @@ def test_a_deck_without_one_whole_block_fails():
 
 
 def test_every_bench_must_hold_the_same_block(tmp_path):
-    write_decks(tmp_path, [deck(), deck(indent="  "), deck(), deck()])
+    write_decks(tmp_path, [deck(), deck(indent="  "), deck()])
     assert frame_start.running_start(tmp_path) == frame_start.block(deck())
-    write_decks(tmp_path, [deck(), deck(), deck(BLOCK.replace("120n", "200n")), deck()])
+    write_decks(tmp_path, [deck(), deck(BLOCK.replace("120n", "200n")), deck()])
     with pytest.raises(MeasurementError):
         frame_start.running_start(tmp_path)
-    (tmp_path / "power.sp").unlink()
+    write_decks(tmp_path, [deck(), deck(), deck()])
+    (tmp_path / "ripple.sp").unlink()
     with pytest.raises(MeasurementError):
         frame_start.running_start(tmp_path)
 

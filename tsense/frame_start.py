@@ -15,7 +15,7 @@ from pathlib import Path
 from .spice import CORNERS, ROOT, Simulator
 from .waveform import MeasurementError, ratio, read_table
 
-DECKS = ("conversion", "supply", "ripple", "power")
+DECKS = ("conversion", "supply", "ripple")
 FIRST = "* running rails"
 LAST = 'echo "rail_flat_v = $&level_flat"'
 WINDOW = (0.5e-6, 5.5e-6)

@@ -21,10 +21,10 @@ module tsense_analog (
 
     // Model at the typical corner
     //   T (C)   f_ptat (MHz)   f_flat (MHz)   X
-    //     -20         42.383         46.771   0.90617
-    //      25         53.290         51.740   1.02995
-    //      60         62.530         56.110   1.11441
-    //     100         73.859         61.576   1.19947
+    //     -20         42.389         46.782   0.90608
+    //      25         53.292         51.747   1.02987
+    //      60         62.525         56.115   1.11423
+    //     100         73.879         61.581   1.19971
 
     // Cubic coefficients in T (C), highest power first
     // p(T) = ln(I_P/T_K)
@@ -33,40 +33,40 @@ module tsense_analog (
     localparam real BIAS_PTAT_1      = 0.0023601427469241197;
     localparam real BIAS_PTAT_0      = -19.14842498711105;
     // q(T) = ln I_F
-    localparam real BIAS_FLAT_3      = -1.544535366096059e-09;
-    localparam real BIAS_FLAT_2      = 1.0556194880355492e-06;
-    localparam real BIAS_FLAT_1      = 0.0022885421089573906;
-    localparam real BIAS_FLAT_0      = -13.488369484584362;
+    localparam real BIAS_FLAT_3      = -1.5619987470986003e-09;
+    localparam real BIAS_FLAT_2      = 1.0588502135223939e-06;
+    localparam real BIAS_FLAT_1      = 0.0022883674751472227;
+    localparam real BIAS_FLAT_0      = -13.488366865077204;
     // ln f_ref of the PTAT ring
-    localparam real PTAT_FREQUENCY_3 = 9.151489584204623e-09;
-    localparam real PTAT_FREQUENCY_2 = -7.101471963803068e-06;
-    localparam real PTAT_FREQUENCY_1 = 0.005119703053536349;
-    localparam real PTAT_FREQUENCY_0 = 17.667558915790128;
+    localparam real PTAT_FREQUENCY_3 = 1.064563972217537e-08;
+    localparam real PTAT_FREQUENCY_2 = -7.215171934844908e-06;
+    localparam real PTAT_FREQUENCY_1 = 0.0051173933152217415;
+    localparam real PTAT_FREQUENCY_0 = 17.66771147544441;
     // ln I_ref of the PTAT ring
     localparam real PTAT_CURRENT_3   = 9.755039530822708e-09;
     localparam real PTAT_CURRENT_2   = -5.717249278689919e-06;
     localparam real PTAT_CURRENT_1   = 0.006022858180280466;
     localparam real PTAT_CURRENT_0   = -13.538492061262827;
     // k of the PTAT ring
-    localparam real PTAT_EXPONENT_3  = -2.5399669312162707e-09;
-    localparam real PTAT_EXPONENT_2  = 2.432522453703736e-06;
-    localparam real PTAT_EXPONENT_1  = -0.0010547402407407392;
-    localparam real PTAT_EXPONENT_0  = 0.7524577664682535;
+    localparam real PTAT_EXPONENT_3  = -9.432288359787738e-09;
+    localparam real PTAT_EXPONENT_2  = 1.8025828703703025e-06;
+    localparam real PTAT_EXPONENT_1  = -0.0009663654074074026;
+    localparam real PTAT_EXPONENT_0  = 0.7537916003968249;
     // ln f_ref of the flat ring
-    localparam real FLAT_FREQUENCY_3 = -6.79048916671026e-09;
-    localparam real FLAT_FREQUENCY_2 = 1.3542326583202883e-06;
-    localparam real FLAT_FREQUENCY_1 = 0.002240396271511146;
-    localparam real FLAT_FREQUENCY_0 = 17.70499501284323;
+    localparam real FLAT_FREQUENCY_3 = -6.843486769827227e-09;
+    localparam real FLAT_FREQUENCY_2 = 1.3741114163235444e-06;
+    localparam real FLAT_FREQUENCY_1 = 0.0022379492596674025;
+    localparam real FLAT_FREQUENCY_0 = 17.7051734970458;
     // ln I_ref of the flat ring
-    localparam real FLAT_CURRENT_3   = -1.544535366096059e-09;
-    localparam real FLAT_CURRENT_2   = 1.0556194880355492e-06;
-    localparam real FLAT_CURRENT_1   = 0.0022885421089573906;
-    localparam real FLAT_CURRENT_0   = -13.488369484584362;
+    localparam real FLAT_CURRENT_3   = -1.5619987470986003e-09;
+    localparam real FLAT_CURRENT_2   = 1.0588502135223939e-06;
+    localparam real FLAT_CURRENT_1   = 0.0022883674751472227;
+    localparam real FLAT_CURRENT_0   = -13.488366865077204;
     // k of the flat ring
-    localparam real FLAT_EXPONENT_3  = 7.180840608465928e-08;
-    localparam real FLAT_EXPONENT_2  = -1.0873145601852158e-05;
-    localparam real FLAT_EXPONENT_1  = -0.0003705914629629615;
-    localparam real FLAT_EXPONENT_0  = 0.7544919962301588;
+    localparam real FLAT_EXPONENT_3  = 5.090917989418088e-08;
+    localparam real FLAT_EXPONENT_2  = -8.140826851851995e-06;
+    localparam real FLAT_EXPONENT_1  = -0.0004307476296296272;
+    localparam real FLAT_EXPONENT_0  = 0.7521769515873016;
 
     function real cubic(input real celsius, input real c3, input real c2, input real c1, input real c0);
         cubic = ((c3 * celsius + c2) * celsius + c1) * celsius + c0;

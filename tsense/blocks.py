@@ -89,11 +89,12 @@ Cpin_flat clk_flat 0 5f
 .ic v(feed_ptat)={rail} v(feed_flat)={rail} v(xrings.ring_ptat)=0 v(xrings.ring_flat)=0
 .control
 option temp = {temp}
-option reltol = 1e-3
+* solver settings of the whole-circuit benches (make tolerance)
+option reltol = 1e-3 method = trap
 set wr_singlescale
 set wr_vecnames
 save i(vmeter_ptat) i(vmeter_flat) v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
-tran 20p 1.6u 0 100p
+tran 20p 1.6u 0 200p
 meas tran ptat_a avg i(vmeter_ptat) from=0.6u to=1u
 meas tran ptat_b avg i(vmeter_ptat) from=1.2u to=1.6u
 meas tran flat_a avg i(vmeter_flat) from=0.6u to=1u
@@ -137,12 +138,13 @@ Vsupply supply 0 {vdd}
 + v(ptat_drain)={drain_ptat} v(flat_drain)={drain_flat}
 .control
 option temp = {temp}
-option reltol = 1e-3
+* solver settings of the whole-circuit benches (make tolerance)
+option reltol = 1e-3 method = trap
 set wr_singlescale
 set wr_vecnames
 save i(vcopy_ptat) i(vcopy_flat)
 + v(rail_ptat) v(rail_flat) v(clk_ptat) v(clk_flat)
-tran 50p {stop}u 0 100p
+tran 50p {stop}u 0 200p
 meas tran ptat avg i(vcopy_ptat) from=0.3u to=0.8u
 meas tran flat avg i(vcopy_flat) from=0.3u to=0.8u
 meas tran rail_ptat avg v(rail_ptat) from=0.3u to=0.8u

@@ -26,7 +26,7 @@ POWER_LIBRARY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 # Typical ring rates at 25 C, from the conversion bench of a whole-circuit transistor run
 RING_MHZ = {"clk_ptat": 53.4, "clk_flat": 51.9}
 CLK_MHZ = 10.0
-RING_SOURCE = "conversion bench of make reading (signoff sim signoff/tsense.toml conversion), whole circuit on transistors with the core, converter and start-up extracted, typical corner, 25 C"
+RING_SOURCE = "conversion bench of make reading (signoff sim signoff/tsense.toml conversion), whole circuit on transistors with every leaf extracted, typical corner, 25 C"
 WINDOW = 12500
 PARASITICS = "parasitics 6_final.spef, OpenRCX with the platform's one nominal rule set"
 

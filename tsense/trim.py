@@ -49,7 +49,7 @@ def main(argv):
     record = {
         "generated": "by python3 -m tsense.trim (make trim) from the model at the typical corner (block benches: "
                      "the bias generator with both rings running, and both ring instances fed from the bench), "
-                     + ("with the core, converter and start-up extracted by signoff" if args.cells else "on the schematics")
+                     + ("with every leaf extracted by signoff" if args.cells else "on the schematics")
                      + "; T = a + b*(u + g2*u**2 + g3*u**3), u = ln X, fitted over -20 C to 100 C; do not edit",
         **trim,
         "fit_residual_c": round(residual, 4),

@@ -110,8 +110,9 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 | Logic power | | 36.7 µW | | routed power report |
 | Area of the macro | | 59,082 µm² (298.9 × 197.7 µm) | | layout |
 
-Every figure comes from the extracted layout of every analog block, except the model's, which are
-built from block benches of the same extracted netlists.
+Every figure comes from the extracted layout of every analog block, joined by the top subcircuits,
+without the macro's own routing, except two. The analog power comes from the assembled macro's own
+extraction, and the model's figures are built from block benches of the leaves' extracted netlists.
 
 ## Ring and buffer
 
@@ -194,7 +195,8 @@ Supply shift per corner point (supply bench, same run). The seeded samples run a
 
 Start-up, time until both currents are within 1% of their running values (startup bench, same run),
 with the 1% times of each current and each filtered gate line (a gate line counts as settled within
-0.6 mV of its final value).
+0.6 mV of its final value). These figures are without mismatch; with mismatch the slow, -20 C start-up
+can take longer than 20 µs.
 
 | Corner | Temperature | Row figure | i_ptat | i_flat | PTAT gate line | CTAT gate line |
 |---|---|---|---|---|---|---|
@@ -235,7 +237,8 @@ its extracted layout (fast, -20 C). Which of the drawn bank's parasitics takes i
 Reading shift under 50 mV peak-to-peak square ripple on VDD from 100 kHz to 50 MHz, whole circuit from the
 extracted leaves, 10 µs windows that hold a whole number of ripple periods, typical trim (`make
 ripple-sweep` on commit 95230b5, outside CI; the table is in [ripple_sweep.md](ripple_sweep.md), generated
-by that target). The specification's row holds 0.5 C at 10 MHz only.
+by that target). The specification's row holds 0.5 C at 10 MHz only. These are read from 0.5 µs after
+the ripple starts, while its shift is still building up, so they understate the settled shift.
 
 | Ripple frequency | typical, 25 C | slow, -20 C |
 |---|---|---|

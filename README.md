@@ -21,68 +21,70 @@ the reading is T = a + b·g(X), with g a cubic in ln X from the typical corner.
 
 ## Results
 
-Figures from one `make signoff` on commit 9e936f7 (32.3 minutes on 8 cores, every planted fault run), with
-every analog block simulated from its extracted layout, the model from block benches of the same
-extracted netlists at each corner, the logic in Icarus and the routed logic from the stock OpenROAD flow.
-Each is the worst over the corner points and samples of its row. The datasheet (doc/datasheet.md) has the
-key parameters, the operating point, the model and its error budget, the layout and the macro's views, the
-power split and the CPU time. The commit after it simulates each leaf's extraction less its shorted
-dummy devices, which reads the start-up at 19.92 µs and error_trimmed at 1.32 C over new draws (bench runs,
-datasheet section Results against the specification).
+Figures from one `.ci/run` on a fresh clone of commit 611da5a with an empty HOME (28.0 minutes and 164.8
+CPU minutes on 8 cores, all eight configurations at SIGNOFF PASS, every planted fault run and caught).
+Every analog block is simulated from its extracted layout. The whole-circuit benches join the leaves'
+extractions by the top subcircuits, without the macro's own routing, and the power bench simulates the
+assembled macro's own extraction. The model is built from block benches of the same extracted leaves at
+each corner, the logic runs in Icarus and the routed logic comes from the stock OpenROAD flow. Each figure
+is the worst over the corner points and samples of its row. The datasheet (doc/datasheet.md) has the key
+parameters, the operating point, the model and its error budget, the layout and the macro's views, the
+power split and the CPU time.
 
 | Row | Worst figure | Limit | Source | Status |
 |---|---|---|---|---|
-| reading_typical | 0.38 C (typical, -20 C) | at most 2.0 C | whole circuit | met |
+| reading_typical | 0.32 C (typical, -20 C) | at most 2.0 C | whole circuit | met |
 | conversion_corners | 0.80 counts (fast, -20 C) | at most 2 | whole circuit | met |
 | supply_shift | 0.21 C (fast, 100 C) | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.25 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.28 C (typical, 100 C, 5 samples) | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.13 C (slow, -20 C) | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB (fast, 100 C) | at least 40 dB | bias generator | met |
 | psrr_flat_dc | 53.9 dB (fast, 100 C) | at least 40 dB | bias generator | met |
-| psrr_ptat_10mhz | 27.6 dB (fast, -20 C) | at least 20 dB | bias generator | met |
+| psrr_ptat_10mhz | 27.7 dB (fast, -20 C) | at least 20 dB | bias generator | met |
 | psrr_flat_10mhz | 27.9 dB (fast, -20 C) | at least 20 dB | bias generator | met |
-| startup | 19.7 us (slow, -20 C) | at most 20 us | whole circuit | met |
+| startup | 19.92 us (slow, -20 C) | at most 20 us | whole circuit | met |
 | stability_core | 83.7 deg (fast, -20 C) | at least 60 deg | bias generator | met |
 | stability_converter | 67.9 deg (slow, -20 C) | at least 60 deg | bias generator | met |
-| power_analog | 21.6 uW (typical) | at most 60 uW | extracted macro on the logic's port nets (commit f15a136) | met |
+| power_analog | 21.5 uW (typical) | at most 60 uW | extracted macro on the logic's port nets | met |
 | power_logic | 36.7 uW (typical library) | at most 60 uW | routed power report | met |
-| model_agreement | 0.68 C (slow) | at most 1.0 C | model against whole circuit | met |
+| model_agreement | 0.69 C (slow) | at most 1.0 C | model against whole circuit | met |
 | resolution_frequency | 33.2 MHz (slow) | at least 30 MHz | model | met |
-| resolution_lsb | 0.042 C (slow) | at most 0.05 C | model | met |
-| error_trimmed | 1.42 C (slow, 5 samples) | at most 2.0 C | model | met |
-| error_trimmed_stretch | 1.42 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
-| error_untrimmed | 16.4 C (fast, 5 samples) | reported | model | |
-| logic_bench | 0 of 325 checks failed | 0 | RTL | met |
+| resolution_lsb | 0.041 C (slow) | at most 0.05 C | model | met |
+| error_trimmed | 1.41 C (slow, 5 samples) | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.41 C (slow, 5 samples) | at most 1.5 C | model | met, stretch |
+| error_untrimmed | 17.4 C (fast, 5 samples) | reported | model | |
+| logic_bench | 0 checks failed | 0 | RTL | met |
 | logic_reset | 0 unknown bits | 0 | RTL | met |
 | route_violations | 0 | 0 | routed logic | met |
 | setup and hold slack | 4.500 ns and 0.286 ns (slow), 6.259 ns and 0.120 ns (fast) | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 33.3 MHz (slow, -20 C) | at least 30 MHz | whole circuit | met |
-| psrr_ptat_10mhz_ac (own row) | 27.6 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
+| psrr_ptat_10mhz_ac (own row) | 27.7 dB (fast, -20 C) | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.4 mV (fast, 100 C) | at most 40 mV | bias generator | met |
-| goal power_total_uw | 58.3 uW | at most 60 uW | analog plus logic | met |
+| goal power_total_uw | 58.1 uW | at most 60 uW | analog plus logic | met |
+
+The ripple_shift figures are read from 0.5 µs after the ripple starts, while its shift is still building
+up, so they understate the settled shift. The start-up figures are without mismatch; with mismatch the
+slow, -20 C start-up can take longer than 20 µs.
 
 Every drawn leaf passes its own configuration (SIGNOFF PASS), and the assembled macro (59,082 µm²,
 298.9 × 197.7 µm) passes DRC, LVS against the top subcircuit and its abstract view's check, and reads
-0.16 C off at typical, 25 C from its extracted netlist (commit f15a136). The power bench simulates that
-extracted macro with each clock on the routed logic's port net (12.6 fF on clk_ptat and 16.1 fF on
-clk_flat, a gate cell's clock pin and its wire), and the power figures hold at those loads.
+0.12 C off at typical, 25 C from its extracted netlist. The power bench simulates that extracted macro
+with each clock on the routed logic's port net (12.6 fF on clk_ptat and 16.1 fF on clk_flat, a gate
+cell's clock pin and its wire), and the power figures hold at those loads.
 
 ## Release status
 
 This is not a release. Every row of the specification and the power goal is met, and the whole analog
-macro is drawn and extracted. The start-up row holds by 0.3 µs in the sign-off run and by 0.08 µs in the
-bench run of the commit after it, at slow, -20 C. Two items stand in `signoff/pending`, neither a row of the
-specification: the CI time below, and a corner-crossing miss outside the specification's corners. The 10 MHz rejection at ss
-with bcs passives read 16.5 dB against 20 dB in `make crossings` with the mirror bank's schematic, from an
-.ac about an operating point where the rings sit at their midpoint (datasheet, section Corner crossings).
+macro is drawn and extracted. The start-up row holds by 0.08 µs at slow, -20 C, without mismatch; with
+mismatch the slow, -20 C start-up can take longer than 20 µs. One item stands in `signoff/pending`, and it
+is no row of the specification: a corner-crossing miss outside the specification's corners. The 10 MHz
+rejection at ss with bcs passives read 16.5 dB against 20 dB in `make crossings` with the mirror bank's
+schematic, from an .ac about an operating point where the rings sit at their midpoint (datasheet, section
+Corner crossings).
 
-`.ci/run` on a fresh clone of commit 32567cf with an empty HOME took 31.3 minutes and 190 CPU minutes on 8
-cores, over the 30 minutes aimed at, so the CI time stands in `signoff/pending` too. That run passed the
-tests and the whole sensor's configuration with every row and planted fault, but the start-up's and the
-ring's layout faults could not be built there, because `make layout` also extracted each leaf and so
-refused the faulted layout. The extraction is now a target of its own (`make extracted`).
-`.ci/run` on a fresh clone of commit 113b483, which has that fix, took 30.9 minutes and 184.6 CPU minutes,
-with all eight configurations at SIGNOFF PASS and every planted fault caught.
+`.ci/run` on a fresh clone of commit 611da5a, with an empty HOME, took 28.0 minutes and 164.8 CPU minutes
+on 8 cores (`/usr/bin/time`), within the 30 minutes aimed at, with all eight configurations at SIGNOFF PASS
+and every planted fault caught.
 
 ## Set-up and use
 

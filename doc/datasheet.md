@@ -72,7 +72,7 @@ instead of 53.259 MHz (commits db87e3b and f15a136).
 
 ## Operating point
 
-Typical corner, 1.2 V, from the model's block benches (`make trim` on commit 9e936f7, every leaf
+Typical corner, 1.2 V, from the model's block benches (`make trim` on commit 5ae2e5e, every leaf
 extracted): the bias generator loaded by both running rings, and both ring instances fed from the bench.
 k is each ring's exponent, f ∝ I^k, at its own current.
 
@@ -82,11 +82,11 @@ k is each ring's exponent, f ∝ I^k, at its own current.
 | i_flat | 1.33 µA | 1.47 µA | 1.60 µA | 1.76 µA |
 | f_ptat | 42.4 MHz | 53.3 MHz | 62.5 MHz | 73.9 MHz |
 | f_flat | 46.8 MHz | 51.7 MHz | 56.1 MHz | 61.6 MHz |
-| k (PTAT ring, flat ring) | 0.775, 0.757 | 0.728, 0.740 | 0.697, 0.709 | 0.669, 0.681 |
-| X | 0.9062 | 1.0300 | 1.1144 | 1.1995 |
+| k (PTAT ring, flat ring) | 0.774, 0.757 | 0.731, 0.737 | 0.700, 0.708 | 0.666, 0.679 |
+| X | 0.9061 | 1.0299 | 1.1142 | 1.1997 |
 
-The typical trim fitted to the model's X(T) over -20 C to 100 C is a = 13.51, b = 375.47, g2 = 1.120,
-g3 = 1.871, with a fit residual of 0.073 C. X changes by about 0.17% per kelvin near 100 C and 0.31% per
+The typical trim fitted to the model's X(T) over -20 C to 100 C is a = 13.52, b = 376.30, g2 = 1.133,
+g3 = 1.675, with a fit residual of 0.047 C. X changes by about 0.17% per kelvin near 100 C and 0.31% per
 kelvin near -20 C.
 
 ![X and the ring frequencies against temperature, model at the three corners](plots/model_ratio.png)
@@ -94,7 +94,7 @@ kelvin near -20 C.
 ## Key parameters
 
 Minimum and maximum over the typical, slow (ss, 1.08 V, wcs passives) and fast (ff, 1.32 V, bcs
-passives) corners and -20 C to 100 C, from the sign-off run described under Results.
+passives) corners and -20 C to 100 C, from the CI run described under Results.
 
 | Parameter | Minimum | Typical | Maximum | Source |
 |---|---|---|---|---|
@@ -102,11 +102,11 @@ passives) corners and -20 C to 100 C, from the sign-off run described under Resu
 | Temperature | -20 C | | 100 C | specification |
 | f_ptat | 33.3 MHz (slow, -20 C, 1.32 V) | 53.3 MHz (25 C) | 95.3 MHz (fast, 100 C) | supply and conversion benches |
 | f_flat | 37.0 MHz (slow, -20 C) | 51.7 MHz (25 C) | 80.2 MHz (fast, 100 C) | conversion bench |
-| One count in a 250 µs conversion | | | 0.042 C (slow) | model |
-| Error after two-point trim, 5 samples a corner | | | 1.42 C (slow, sample 4) | model |
-| Error before trim, typical trim | | | 16.4 C (fast, sample 1) | model |
+| One count in a 250 µs conversion | | | 0.041 C (slow) | model |
+| Error after two-point trim, 5 samples a corner | | | 1.41 C (slow, sample 1) | model |
+| Error before trim, typical trim | | | 17.4 C (fast, sample 4) | model |
 | DC supply rejection of i_ptat and i_flat | 47.2 dB and 53.9 dB (fast, 100 C) | | | psrr bench |
-| Analog power | | 21.6 µW | | power bench, extracted macro on the logic's port nets |
+| Analog power | | 21.5 µW | | power bench, extracted macro on the logic's port nets |
 | Logic power | | 36.7 µW | | routed power report |
 | Area of the macro | | 59,082 µm² (298.9 × 197.7 µm) | | layout |
 
@@ -129,40 +129,37 @@ schematic, typical corner) follows the power law within 0.45%, with k of 0.68 at
 
 ## Results against the specification
 
-From one `make signoff` on commit 9e936f7 (all eight configurations at SIGNOFF PASS, 32.3 minutes on 8
-cores and 212.2 CPU minutes, with every planted fault applied and caught). Every analog block is simulated
-from its extracted layout. Its routed logic is that of commit 9ff8825, on which the flow bench gave the
-same figures twice. Each figure is the worst over the corner points and samples that its row names.
-
-The commit after it simulates each leaf's extraction less its shorted dummy devices, which carry no
-current, and that changes the numerical path and the mismatch draws but nothing in the circuit. Bench
-runs of that netlist (`signoff sim`, commit b76729e) read the start-up at slow, -20 C at 19.92 µs instead
-of 19.7 µs and error_trimmed at 1.32 C (slow, sample 1) over 15 new draws, and the conversion at fast,
-100 C at the same code. The start-up row then holds by 0.08 µs.
+From one `.ci/run` on a fresh clone of commit 611da5a with an empty HOME (all eight configurations at
+SIGNOFF PASS, 28.0 minutes on 8 cores and 164.8 CPU minutes, with every planted fault applied and
+caught). Every analog block is simulated from its extracted layout, less the shorted dummy devices that
+carry no current. The whole-circuit benches join the leaves' extractions by the top subcircuits, without
+the macro's own routing, and the power bench simulates the assembled macro's own extraction. The routed
+logic is that of commit 9ff8825, on which the flow bench gave the same figures twice. Each figure is the
+worst over the corner points and samples that its row names.
 
 | Row | Worst figure | Where | Limit | Source | Status |
 |---|---|---|---|---|---|
-| reading_typical | 0.38 C | typical, -20 C | at most 2.0 C | whole circuit with the logic | met |
+| reading_typical | 0.32 C | typical, -20 C | at most 2.0 C | whole circuit with the logic | met |
 | conversion_corners | 0.80 counts | fast, -20 C | at most 2 counts | whole circuit with the logic | met |
 | supply_shift | 0.21 C | fast, 100 C | at most 1.0 C | whole circuit | met |
-| supply_shift_mismatch | 0.25 C | typical, 100 C, sample 2 | at most 1.0 C | whole circuit | met |
+| supply_shift_mismatch | 0.28 C | typical, 100 C, sample 4 | at most 1.0 C | whole circuit | met |
 | ripple_shift | 0.13 C | slow, -20 C | at most 0.5 C | whole circuit | met |
 | psrr_ptat_dc | 47.2 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
 | psrr_flat_dc | 53.9 dB | fast, 100 C | at least 40 dB | bias generator with running rings, two settled states | met |
-| psrr_ptat_10mhz | 27.6 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
+| psrr_ptat_10mhz | 27.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
 | psrr_flat_10mhz | 27.9 dB | fast, -20 C | at least 20 dB | bias generator, .ac | met |
-| startup | 19.7 µs | slow, -20 C | at most 20 µs | whole circuit | met |
+| startup | 19.92 µs | slow, -20 C | at most 20 µs | whole circuit | met |
 | stability_core | 83.7 deg | fast, -20 C | at least 60 deg | bias generator, loop opened | met |
 | stability_converter | 67.9 deg | slow, -20 C | at least 60 deg | bias generator, loop opened | met |
-| power_analog | 21.6 µW | typical, 25 C | at most 60 µW | extracted macro on the logic's port nets, commit f15a136 | met |
+| power_analog | 21.5 µW | typical, 25 C | at most 60 µW | extracted macro on the logic's port nets | met |
 | power_logic | 36.7 µW | typical library | at most 60 µW | routed power report | met |
-| model_agreement | 0.68 C | slow | at most 1.0 C | model against the whole circuit | met |
+| model_agreement | 0.69 C | slow | at most 1.0 C | model against the whole circuit | met |
 | resolution_frequency | 33.2 MHz | slow | at least 30 MHz | model | met |
-| resolution_lsb | 0.042 C | slow | at most 0.05 C | model | met |
-| error_trimmed | 1.42 C | slow, sample 4 | at most 2.0 C | model | met |
-| error_trimmed_stretch | 1.42 C | slow, sample 4 | at most 1.5 C | model | met (stretch) |
-| error_untrimmed | 16.4 C | fast, sample 1 | reported | model |  |
-| logic_bench | 0 failed checks of 325 | | 0 | RTL in Icarus | met |
+| resolution_lsb | 0.041 C | slow | at most 0.05 C | model | met |
+| error_trimmed | 1.41 C | slow, sample 1 | at most 2.0 C | model | met |
+| error_trimmed_stretch | 1.41 C | slow, sample 1 | at most 1.5 C | model | met (stretch) |
+| error_untrimmed | 17.4 C | fast, sample 4 | reported | model |  |
+| logic_bench | 0 failed checks | | 0 | RTL in Icarus | met |
 | logic_reset | 0 unknown bits | | 0 | RTL in Icarus | met |
 | route_violations | 0 | | 0 | routed logic | met |
 | setup_slack_slow | 4.500 ns | slow library | at least 0 | routed logic | met |
@@ -170,9 +167,9 @@ of 19.7 µs and error_trimmed at 1.32 C (slow, sample 1) over 15 new draws, and 
 | setup_slack_fast | 6.259 ns | fast library | at least 0 | routed logic | met |
 | hold_slack_fast | 0.120 ns | fast library | at least 0 | routed logic | met |
 | ptat_frequency_supply (own row) | 33.3 MHz | slow, -20 C | at least 30 MHz | whole circuit | met |
-| psrr_ptat_10mhz_ac (own row) | 27.6 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
+| psrr_ptat_10mhz_ac (own row) | 27.7 dB | fast, -20 C | at least 20 dB | bias generator, .ac alone | met |
 | cascode_vsd_spread (own row) | 22.4 mV | fast, 100 C | at most 40 mV | bias generator, operating point | met |
-| goal power_total_uw | 58.3 µW | typical | at most 60 µW | power_analog plus power_logic | met |
+| goal power_total_uw | 58.1 µW | typical | at most 60 µW | power_analog plus power_logic | met |
 
 The planted faults are the gate filters' joined top plate returned to vss (caught by
 psrr_ptat_10mhz_ac), the PTAT copy's cascode gates on the copies' own gate line (caught by
@@ -182,6 +179,10 @@ circuit faults are made in the schematic and in the drawn mirror bank alike, so 
 benches simulate carries them and LVS still matches. The layout faults, a missing Via1 in the start-up and
 one ring stage's NMOS drawn at 0.7u, are caught by their own configurations' LVS.
 
+The ripple_shift figures are read from 0.5 µs after the ripple starts, while its shift is still building
+up, so they understate the settled shift. The start-up figures are without mismatch; with mismatch the
+slow, -20 C start-up can take longer than 20 µs.
+
 Supply shift per corner point (supply bench, same run). The seeded samples run at the two supply ends.
 
 | Corner | -20 C | 100 C |
@@ -189,7 +190,7 @@ Supply shift per corner point (supply bench, same run). The seeded samples run a
 | typical | 0.16 C | 0.20 C |
 | slow | 0.20 C | 0.16 C |
 | fast | 0.14 C | 0.21 C |
-| typical, five mismatch samples | | 0.13 C to 0.25 C |
+| typical, five mismatch samples | | 0.16 C to 0.28 C |
 
 ![Reading against supply](plots/reading_against_supply.png)
 
@@ -200,17 +201,18 @@ can take longer than 20 µs.
 
 | Corner | Temperature | Row figure | i_ptat | i_flat | PTAT gate line | CTAT gate line |
 |---|---|---|---|---|---|---|
-| typical | -20 C | 15.5 µs | 12.5 µs | 15.5 µs | 11.8 µs | 15.3 µs |
-| typical | 100 C | 12.0 µs | 12.0 µs | 11.5 µs | 11.7 µs | 10.0 µs |
-| slow | -20 C | 19.7 µs | 15.6 µs | 19.7 µs | 14.6 µs | 19.4 µs |
-| slow | 100 C | 14.9 µs | 14.5 µs | 14.9 µs | 14.1 µs | 14.7 µs |
-| fast | -20 C | 11.9 µs | 10.5 µs | 11.9 µs | 10.0 µs | 11.8 µs |
-| fast | 100 C | 10.3 µs | 10.3 µs | 8.7 µs | 10.2 µs | 10.0 µs |
+| typical | -20 C | 15.44 µs | 12.45 µs | 15.44 µs | 11.80 µs | 15.36 µs |
+| typical | 100 C | 11.99 µs | 11.99 µs | 11.54 µs | 11.65 µs | 9.99 µs |
+| slow | -20 C | 19.92 µs | 15.56 µs | 19.92 µs | 14.64 µs | 19.43 µs |
+| slow | 100 C | 14.87 µs | 14.54 µs | 14.87 µs | 14.11 µs | 14.73 µs |
+| fast | -20 C | 11.84 µs | 10.46 µs | 11.84 µs | 10.02 µs | 11.81 µs |
+| fast | 100 C | 10.34 µs | 10.34 µs | 8.71 µs | 10.21 µs | 9.99 µs |
 
 At slow, -20 C the flat current approaches its 1% band on the converter loop's own time constant of about
 1.7 µs, after the CTAT gate line dips below its final level when the start-up releases. The wider OTA1
 inputs of commit 9e936f7 deepened that dip and moved the row figure from 18.4 µs to 19.7 µs (note "OTA1's
-offset took one mismatch sample past the trimmed error row"), so the row now holds with little margin.
+offset took one mismatch sample past the trimmed error row"), and simulating the leaves less their shorted
+dummies moved it to 19.92 µs, so the row holds by 0.08 µs.
 
 ![Start-up of both currents at slow, -20 C](plots/startup_currents.png)
 
@@ -266,13 +268,13 @@ benches start at their running level").
 
 | Corner | Temperature | f_ptat | f_flat | X | Reading |
 |---|---|---|---|---|---|
-| typical, 1.2 V | -20 C | 42.3 MHz | 46.8 MHz | 0.9053 | -20.38 C |
-| typical, 1.2 V | 25 C | 53.3 MHz | 51.7 MHz | 1.0296 | 24.83 C |
-| typical, 1.2 V | 100 C | 73.9 MHz | 61.6 MHz | 1.1997 | 100.05 C |
-| slow, 1.08 V | -20 C | 33.3 MHz | 37.0 MHz | 0.9006 | -21.99 C |
-| slow, 1.08 V | 100 C | 59.3 MHz | 49.2 MHz | 1.2071 | 103.77 C |
-| fast, 1.32 V | -20 C | 56.6 MHz | 62.3 MHz | 0.9090 | -19.09 C |
-| fast, 1.32 V | 100 C | 95.3 MHz | 80.2 MHz | 1.1877 | 94.14 C |
+| typical, 1.2 V | -20 C | 42.3 MHz | 46.8 MHz | 0.9053 | -20.32 C |
+| typical, 1.2 V | 25 C | 53.3 MHz | 51.7 MHz | 1.0296 | 24.87 C |
+| typical, 1.2 V | 100 C | 73.9 MHz | 61.6 MHz | 1.1997 | 99.96 C |
+| slow, 1.08 V | -20 C | 33.3 MHz | 37.0 MHz | 0.9006 | -21.92 C |
+| slow, 1.08 V | 100 C | 59.3 MHz | 49.2 MHz | 1.2071 | 103.66 C |
+| fast, 1.32 V | -20 C | 56.6 MHz | 62.3 MHz | 0.9090 | -19.05 C |
+| fast, 1.32 V | 100 C | 95.3 MHz | 80.2 MHz | 1.1877 | 94.09 C |
 
 The slow and fast readings use the typical trim, so their offsets are what a two-point trim removes.
 The fastest ring is 95.3 MHz, inside the 120 MHz allowed and the 7.5 ns at which the logic is timed.
@@ -303,9 +305,9 @@ judged, through signoff's header and netlist, and composes them as the equations
 
 | Corner | Agreement | Error after trim, unseeded | Worst of 5 samples | Error before trim, unseeded |
 |---|---|---|---|---|
-| typical | 0.39 C | 0.07 C | 1.46 C (sample 4) | 0.05 C |
-| slow | 0.31 C | 0.77 C | 1.49 C (sample 3) | 3.20 C |
-| fast | 0.25 C | 1.15 C | 0.98 C (sample 3) | 6.02 C |
+| typical | 0.25 C | 0.06 C | 1.24 C (sample 3) | 0.05 C |
+| slow | 0.69 C | 0.98 C | 1.41 C (sample 1) | 3.12 C |
+| fast | 0.18 C | 0.93 C | 0.72 C (sample 2) | 5.66 C |
 
 The first model run of this design took the currents from the ring meters over 0.3 µs to 0.8 µs, which
 hold no whole number of ring periods, and read i_flat up to 0.16% off. That left 0.31 C of fit residual
@@ -317,29 +319,32 @@ currents are smooth, and the residual fell to 0.05 C.
 ### Error budget after trim
 
 The worst sample of each corner, with one source switched off at a time (`python3 -m tsense.budget`
-on the model runs of the same sign-off run). The sources interact, so their shares do not add, and
+on the model runs of the same CI run). The sources interact, so their shares do not add, and
 switching one off can raise the error where it cancelled another.
 
-| Switched off | typical (sample 4) | slow (sample 3) | fast (sample 3) |
+| Switched off | typical (sample 3) | slow (sample 1) | fast (sample 2) |
 |---|---|---|---|
-| nothing | 1.46 C | 1.49 C | 0.98 C |
-| quantisation (codes not rounded) | 1.49 C | 1.49 C | 1.01 C |
-| ring mismatch (both rings from the corner's unseeded run) | 0.20 C | 0.77 C | 1.34 C |
-| bias-generator mismatch (currents from the corner's unseeded run) | 0.93 C | 1.34 C | 0.89 C |
+| nothing | 1.24 C | 1.41 C | 0.72 C |
+| quantisation (codes not rounded) | 1.22 C | 1.42 C | 0.71 C |
+| ring mismatch (both rings from the corner's unseeded run) | 0.31 C | 0.24 C | 1.14 C |
+| bias-generator mismatch (currents from the corner's unseeded run) | 0.64 C | 1.19 C | 0.72 C |
 
-At typical and slow the rings' mismatch is the largest share, and at fast the bias generator's. The
+At typical and slow the rings' mismatch is the largest share. At fast every sample lies below the
+corner's own unseeded error (0.93 C), and taking the worst sample's rings from the unseeded run raises
+it to 1.14 C, so there the rings' mismatch partly cancels the corner's own error. The
 released start-up's leakage is not switched off in the model: it is at most 0.012 nA (start-up
 configuration, fast), about 0.4 µV of OTA1 offset, which is well under 0.01 C. The ring exponent's
-spread could not be separated: reading each sample's X through the typical k(T) raised the error to
-3.8 C to 7.1 C, because the rings' k follows their own current, so that row is left out.
+spread could not be separated: reading each sample's X through the typical corner's k(T) gives 1.56 C,
+0.88 C and 1.58 C, but the rings' k follows their own current, so that mixes the exponent with the
+currents, and the row is left out.
 
 ## Power
 
-At 1.2 V, 25 C, typical, the analog part takes 18.0 µA, 21.6 µW (power bench, `signoff sim` on commit
-f15a136). The bench simulates the assembled macro from its own extraction, so the routing between the
-leaves is included, with each clock output on the routed logic's port net: a sg13g2_lgcp_1 clock pin,
-enabled and fed from a supply of its own so that its power stays in the logic's figure, plus the routed
-wire of 6.8 fF (clk_ptat) and 10.3 fF (clk_flat). The supply current is averaged over whole flat-ring
+At 1.2 V, 25 C, typical, the analog part takes 17.9 µA, 21.5 µW (power bench of the CI run described
+under Results). The bench simulates the assembled macro from its own extraction, so the routing between
+the leaves is included, with each clock output on the routed logic's port net: a sg13g2_lgcp_1 clock pin
+(the kit's layout, extracted), enabled and fed from a supply of its own so that its power stays in the
+logic's figure, plus the routed wire of 6.8 fF (clk_ptat) and 10.3 fF (clk_flat). The supply current is averaged over whole flat-ring
 periods from 2.5 µs to 7.5 µs after the rings start, with the rings at 53.3 MHz and 51.7 MHz. Of that
 current the two ring currents are about 3.0 µA (i_ptat 1.53 µA and i_flat 1.47 µA at 25 C, model block
 benches), and the pcas branch about 0.34 µA.
@@ -377,7 +382,7 @@ moves the figure by about 1.3 µW.
 
 OpenSTA adds the default internal-power group of a flip-flop's clock pin to its conditional groups, so
 the clock power of every sg13g2_dfrbpq_1 is counted twice. The row keeps the stock report's figure. The
-total is 58.3 µW against the 60 µW goal, which is met with 1.7 µW of margin, less than the 4 µW that the
+total is 58.1 µW against the 60 µW goal, which is met with 1.9 µW of margin, less than the 4 µW that the
 plan asked for (notes "The counters take more than the power row allows" and "Clock wiring of the macro
 took the power past its row").
 
@@ -397,9 +402,9 @@ in each ring), which LVS drops as well.
 | bias_mirror | 182.9 × 180.2 µm | 32,947 µm² | 587 fF | PTAT copy over a 64u/8u reference at 2 µA, 0.72 to 0.755 | 0.7370, 0.7338, 0.7407 | SIGNOFF PASS |
 | starved_ring | 7.6 × 14.6 µm | 111 µm² | 7.9 fF | frequency at 1.5 µA, a band a corner | 54.19, 49.75, 61.87 MHz | SIGNOFF PASS |
 | ring_buffer | 10.5 × 5.9 µm | 62 µm² | 5.0 fF | clock duty cycle, 0.34 to 0.59 | 0.418, 0.513, 0.376 | SIGNOFF PASS |
-| tsense (macro) | 298.9 × 197.7 µm | 59,082 µm² | 1,376 fF | reading at typical, 25 C, typical trim, at most 2 C | 0.16 C (typical only) | SIGNOFF PASS |
+| tsense (macro) | 298.9 × 197.7 µm | 59,082 µm² | 1,376 fF | reading at typical, 25 C, typical trim, at most 2 C | 0.12 C (typical only) | SIGNOFF PASS |
 
-The figures are from the sign-off run described under Results, and every leaf is DRC clean and matched by
+The figures are from the CI run described under Results, and every leaf is DRC clean and matched by
 LVS. Our own measurement of LU.b and the wide-metal spacing rules (`make layout-rules`) finds no
 violation on the six leaves.
 
@@ -456,8 +461,8 @@ it with the kit's technology LEF and links one instance (`openroad -exit layout/
 the tests). The behavioural view `rtl/tsense_analog.v` (generated by `make analog-view` from the committed
 typical trim) turns a temperature input in hundredths of a degree into the two ring clocks at the model's
 typical frequencies. Its test converts at 0 C and 80 C through the conversion logic in Icarus, with a window of 12,500
-flat cycles, and reads codes 12,042 and 14,479, which the typical trim turns into 0.045 C and 80.012 C,
-against 0.5 C allowed (view and trim of commit 9e936f7 and after).
+flat cycles, and reads codes 12,041 and 14,478, which the typical trim turns into 0.011 C and 80.001 C,
+against 0.5 C allowed (view and trim of commit 5ae2e5e).
 
 ## Corner crossings
 
@@ -477,7 +482,8 @@ yet, so it stays in `signoff/pending`. The DC rejection there is at least 46.7 d
 
 ## Solver settings
 
-The whole-circuit benches run trapezoidal integration at reltol 1e-3 with a 200 ps maximum step. At the
+The whole-circuit benches and the model's block benches run trapezoidal integration at reltol 1e-3 with
+a 200 ps maximum step. At the
 fast corner, 1.32 V, 100 C (`make tolerance` on commit b3344fa, schematic, running start, three runs at a
 time), X against a run on gear at reltol 1e-5 with a 20 ps step:
 
@@ -660,12 +666,17 @@ buffers still schematics.
 `.ci/run` on a fresh clone of commit 32567cf with an empty HOME (set-up, `make reading`, the tests, the
 layout rule measurement and the eight configurations) took 31.3 minutes on 8 cores and 190 CPU minutes
 (`/usr/bin/time`), over the 30 minutes aimed at. The whole sensor's configuration passed there with every
-row met and all four planted faults caught (its rows took 22.0 minutes and its faults 5.9 minutes). Its
-figures equal the run on 9e936f7 to the digits shown above except for the rows that the shorted dummies'
-removal moved: startup 19.92 µs (slow, -20 C), error_trimmed 1.32 C (slow, sample 1), error_untrimmed
-17.4 C (fast, sample 4) and supply_shift_mismatch 0.28 C (typical, 100 C, sample 4).
+row met and all four planted faults caught (its rows took 22.0 minutes and its faults 5.9 minutes).
 
 The same CI on a fresh clone of commit 113b483, where each leaf's extraction is a target of its own so
 that the start-up's and the ring's layout faults can be built, took 30.9 minutes and 184.6 CPU minutes,
 with all eight configurations at SIGNOFF PASS and every planted fault caught (the whole sensor's rows
 21.6 minutes, its faults 5.4 minutes).
+
+With the power bench on the assembled macro's extraction, the same CI on commit 174a2af took 33.6 minutes
+and 208.5 CPU minutes. The model's frame and ring benches then still ran gear with a 100 ps step, the
+setting that the whole-circuit benches had left after `make tolerance`. Run beside each other with
+`signoff sim`, the model at typical took 439 s of CPU on gear and 257 s on trap with a 200 ps step, and a
+seeded sample about 129 s on gear. With the model's benches on trap, `.ci/run` on commit 611da5a took
+28.0 minutes and 164.8 CPU minutes (the whole sensor's rows 21.0 minutes, its faults 3.5 minutes), within
+the 30 minutes aimed at.

@@ -21,7 +21,8 @@ clock outward to the right, and drops on Metal4 just beyond the buffers' side ri
 pin on the bottom edge. The two clocks are about 29 µm apart and never share a lane or column. In the
 macro's extraction each now carries about 3.9 fF and 0.1 fF lies between them. The power bench reads
 21.6 µW and the total is 58.3 µW (`signoff sim` on commit f15a136), with the rings at the same 53.3 MHz
-and 51.7 MHz.
+and 51.7 MHz. With the gate cells simulated from the kit's extracted layout rather than its netlist, the
+CI run on commit 611da5a reads 21.5 µW and 58.1 µW.
 
 The whole-circuit benches other than power still join the extracted leaves through the top subcircuits,
 so the move of the clock wiring changes none of their figures.

@@ -435,7 +435,7 @@ its CI was rerun on a clean clone, and the RTL was run against review cases of i
      - logic_bench: window_smaller_while_busy, window_larger_while_busy and window_zero_while_busy at
        three rate pairs, start_after_smaller and start_after_larger, window_written_at_start
    * - 5
-     - Extracted macro, logic's clock port nets: analog 24.0 uW, total 60.7 uW.
+     - Extracted macro, logic's clock port nets: analog 23.9 uW, total 60.6 uW (commit db87e3b).
      - high
      - Clocks routed apart to pins of their own (note "Clock wiring of the macro took the power past
        its row").

@@ -78,9 +78,9 @@ This is not a release. Every row of the specification and the power goal is met,
 macro is drawn and extracted. The start-up row holds by 0.08 µs at slow, -20 C, without mismatch; with
 mismatch the slow, -20 C start-up can take longer than 20 µs. One item stands in `signoff/pending`, and it
 is no row of the specification: a corner-crossing miss outside the specification's corners. The 10 MHz
-rejection at ss with bcs passives read 16.5 dB against 20 dB in `make crossings` with the mirror bank's
-schematic, from an .ac about an operating point where the rings sit at their midpoint (datasheet, section
-Corner crossings).
+rejection at ss with bcs passives reads 16.0 dB against 20 dB with every leaf extracted (psrr bench of the
+crossings alone, commit 2c263c6), from an .ac about an operating point where the rings sit at their
+midpoint (datasheet, section Corner crossings).
 
 `.ci/run` on a fresh clone of commit 611da5a, with an empty HOME, took 28.0 minutes and 164.8 CPU minutes
 on 8 cores (`/usr/bin/time`), within the 30 minutes aimed at, with all eight configurations at SIGNOFF PASS

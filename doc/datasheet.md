@@ -480,6 +480,11 @@ at its balanced midpoint and holds its rail at 0.81 V instead of about 0.5 V, wh
 cascode 0.07 V. The running circuit keeps about 0.3 V there, and no transient at 10 MHz has judged it
 yet, so it stays in `signoff/pending`. The DC rejection there is at least 46.7 dB.
 
+The psrr bench alone was rerun at ss with bcs passives with every leaf extracted (`signoff sim
+signoff/crossings.toml psrr --corner ss_bcs` on commit 2c263c6). The 10 MHz rejection reads 16.0 dB for
+i_ptat at 100 C and 17.4 dB for i_flat at -20 C, and the DC rejection at least 49.0 dB. The other
+benches of the crossings were not rerun.
+
 ## Solver settings
 
 The whole-circuit benches and the model's block benches run trapezoidal integration at reltol 1e-3 with

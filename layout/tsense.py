@@ -252,14 +252,23 @@ for ring in ("ptat", "flat"):
     macro.stack(out, 2, 3)
     macro.wire(3, out, db.DPoint(out.x, lane_y[f"clk_{ring}"]))
     lane_ports[f"clk_{ring}"].append(db.DPoint(out.x, lane_y[f"clk_{ring}"]))
+OUTWARD = {"ptat": -1, "flat": 1}
+
+
+def beside_buffer(ring, step):
+    """x of the vertical lane `step` outward from a buffer's outer edge, away from its twin."""
+    box = macro.boxes[f"buffer_{ring}"][1]
+    edge = box.left if OUTWARD[ring] < 0 else box.right
+    return edge + OUTWARD[ring] * (1.0 + step * LANE_PITCH)
+
+
 lane_starts = {}
-for ring, side in (("ptat", -1), ("flat", 1)):
+for ring in OUTWARD:
     buffer = f"buffer_{ring}"
-    edge = macro.boxes[buffer][1].left if side < 0 else macro.boxes[buffer][1].right
     for port, step in SIDE_STEP.items():
         net = f"pbias_{ring}" if port == "pbias" else port
         point = macro.port(f"{buffer}.{port}")
-        riser = db.DPoint(edge + side * (1.0 + step * LANE_PITCH), point.y)
+        riser = db.DPoint(beside_buffer(ring, step), point.y)
         macro.stack(point, 1, 3)
         macro.wire(3, point, riser)
         macro.stack(riser, 3, 4)
@@ -277,9 +286,7 @@ pin_y = min(bottom, pair_bottom - 1.0 - max(BELOW.values()) * LANE_PITCH) - GAP
 for net in COLUMNS:
     column = first_column + COLUMNS.index(net) * COLUMN_PITCH
     macro.route(net, column, ROUTES[net] + lane_ports[net], pin_y if net in PINS else None)
-for ring, side in (("ptat", -1), ("flat", 1)):
-    box = macro.boxes[f"buffer_{ring}"][1]
-    edge = box.left if side < 0 else box.right
-    macro.route(f"clk_{ring}", edge + side * (1.0 + CLOCK_STEP * LANE_PITCH), lane_ports[f"clk_{ring}"], pin_y)
+for ring in OUTWARD:
+    macro.route(f"clk_{ring}", beside_buffer(ring, CLOCK_STEP), lane_ports[f"clk_{ring}"], pin_y)
 
 macro.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "tsense.gds"))
